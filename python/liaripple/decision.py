@@ -1,0 +1,138 @@
+# ==============================================================================
+# decision.py : sampler decision time from the decision testbench
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+RECORD = "decision.dat"
+CLOCK = "v(clk)"
+SUPPLY = "v(vdda)"
+OUTPUTS = {"rise": ("v(q_rise)", True), "fall": ("v(q_fall)", False)}
+MEASURED_EDGE = 2
+START_BAND = 0.1
+
+
+class DecisionError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def read_record(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise DecisionError(f"cannot read {path}: {error}")
+    if not header or not rows:
+        raise DecisionError(f"{path} is empty")
+    if any(len(row) != len(header) for row in rows):
+        raise DecisionError(f"{path} has rows that do not match its header")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise DecisionError(f"{path} holds a value that is not a number")
+    if not np.all(np.isfinite(data)):
+        raise DecisionError(f"{path} holds a value that is not finite")
+    if len(data) < 3 or np.any(np.diff(data[:, 0]) <= 0):
+        raise DecisionError(f"{path} has no increasing time axis")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(record, name):
+    if name not in record:
+        raise DecisionError(f"the record has no column {name}")
+    return record[name]
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+def crossings(time, signal, level, rising):
+    """Interpolated times at which signal passes level in one direction."""
+    below = signal < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = signal[index], signal[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def decision_time(time, clock, output, vdd, rising, edge=MEASURED_EDGE):
+    """Delay from the given rising clock edge to the output's 50% crossing."""
+    half = vdd / 2
+    edges = crossings(time, clock, half, rising=True)
+    if len(edges) < edge:
+        raise DecisionError(f"the clock has {len(edges)} rising edges, {edge} are needed")
+    start = edges[edge - 1]
+    stop = edges[edge] if len(edges) > edge else time[-1]
+
+    before = np.interp(start, time, output)
+    limit = START_BAND * vdd
+    if rising and before > limit:
+        raise DecisionError(f"q is {before:.3f} V at the measured edge, not within {limit:.3f} V of vssa")
+    if not rising and before < vdd - limit:
+        raise DecisionError(f"q is {before:.3f} V at the measured edge, not within {limit:.3f} V of vdda")
+
+    direction = "rise" if rising else "fall"
+    found = crossings(time, output, half, rising)
+    found = found[(found > start) & (found <= stop)]
+    if len(found) == 0:
+        raise DecisionError(f"q does not {direction} through {half:.3f} V after the measured edge")
+
+    after = np.interp(stop, time, output)
+    if (rising and after < vdd - limit) or (not rising and after > limit):
+        raise DecisionError(f"q does not {direction} and stay, it is {after:.3f} V at the end of the period")
+    return found[0] - start
+
+
+def supply_level(record):
+    vdd = column(record, SUPPLY)
+    level = float(np.mean(vdd))
+    if level <= 0 or np.ptp(vdd) > 0.01 * level:
+        raise DecisionError("the supply column is not a steady positive level")
+    return level
+
+
+def worst_decision(record):
+    time = column(record, "time")
+    clock = column(record, CLOCK)
+    vdd = supply_level(record)
+    delays = {}
+    for polarity, (name, rising) in OUTPUTS.items():
+        delays[polarity] = decision_time(time, clock, column(record, name), vdd, rising)
+    return max(delays.values()), delays
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("decision: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        worst, delays = worst_decision(read_record(os.path.join(folder, RECORD)))
+    except DecisionError as error:
+        print(f"decision: {error}", file=sys.stderr)
+        return 1
+    for polarity, delay in delays.items():
+        print(f"decision_{polarity}_ns = {delay * 1e9:.4f}")
+    print(f"decision_ns = {worst * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

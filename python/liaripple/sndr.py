@@ -1,0 +1,175 @@
+# ==============================================================================
+# sndr.py : in-band SNDR and gain from the logic's phase record
+# ==============================================================================
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+RECORD = "phase.txt"
+FIELDS = 5
+
+CLOCK_PS      = 5000
+CLOCK_SLACK   = 100
+START_PS      = 200_000
+LENGTH        = 256
+TONE_BIN      = 3
+HARMONICS     = 5
+NOISE_BINS    = (1, 2, 4, 5, 6)
+HD2_BIN       = 6
+RAIL_TONE_MV  = 30.0
+STEPS         = 16
+PHASE_MODULUS = 1 << 16
+
+
+class SndrError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def read_record(path):
+    """Columns of phase.txt: time in ps, sampler word, phase, code, valid."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SndrError(f"cannot read {path}: {error}")
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != FIELDS:
+            raise SndrError(f"{path}:{number}: {len(fields)} fields, {FIELDS} expected")
+        try:
+            row = [int(fields[0]), int(fields[1], 16), int(fields[2]), int(fields[3]), int(fields[4])]
+        except ValueError:
+            raise SndrError(f"{path}:{number}: not a number in '{line.strip()}'")
+        if not 0 <= row[1] < 1 << STEPS or not 0 <= row[2] < PHASE_MODULUS or not 0 <= row[3] < STEPS:
+            raise SndrError(f"{path}:{number}: value out of range in '{line.strip()}'")
+        rows.append(row)
+    if not rows:
+        raise SndrError(f"{path} holds no records")
+    data = np.array(rows, dtype=np.int64)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise SndrError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(("time", "word", "phase", "code", "valid"))}
+
+
+def select_window(record, start_ps=START_PS, length=LENGTH):
+    """Index of the first of `length` consecutive clocks at or after start_ps."""
+    time = record["time"]
+    later = np.nonzero(time >= start_ps)[0]
+    if len(later) == 0:
+        raise SndrError(f"no record at or after {start_ps / 1000:g} ns")
+    first = int(later[0])
+    if len(time) - first < length:
+        raise SndrError(f"{len(time) - first} records after {time[first] / 1000:g} ns, {length} needed")
+    window = slice(first, first + length)
+    step = np.diff(time[window])
+    if np.any(np.abs(step - CLOCK_PS) > CLOCK_SLACK):
+        where = first + int(np.argmax(np.abs(step - CLOCK_PS)))
+        raise SndrError(f"records at {time[where] / 1000:g} and {time[where + 1] / 1000:g} ns "
+                        f"are not consecutive clocks")
+    if np.any(record["valid"][window] != 1):
+        raise SndrError("the record holds a clock that is not valid")
+    return first
+
+
+def check_toggles(words):
+    """Every sampler bit must have changed before the record (DR1)."""
+    if len(words) < 2:
+        raise SndrError("no records before the window to show the ring running")
+    changed = np.bitwise_or.reduce(words[1:] ^ words[:-1])
+    stuck = [k for k in range(STEPS) if not changed >> k & 1]
+    if stuck:
+        raise SndrError(f"ph bits {stuck} never toggled before the record")
+
+
+def unwrap(phase, code):
+    """Absolute phase in steps, checked against the code column."""
+    advance = np.diff(phase) % PHASE_MODULUS
+    if np.any(advance != code[1:]):
+        where = int(np.nonzero(advance != code[1:])[0][0]) + 1
+        raise SndrError(f"record {where} of the window: code {code[where]} does not match "
+                        f"its phase difference {advance[where - 1]}")
+    return phase[0] + np.concatenate(([0], np.cumsum(advance))).astype(float)
+
+
+# ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+
+def fit_line(absolute):
+    """Least-squares line of the phase, fitted with the tone and its harmonics."""
+    n = np.arange(len(absolute), dtype=float)
+    columns = [np.ones_like(n), n]
+    for harmonic in range(1, HARMONICS + 1):
+        angle = 2 * np.pi * harmonic * TONE_BIN * n / len(absolute)
+        columns += [np.cos(angle), np.sin(angle)]
+    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), absolute, rcond=None)
+    if rank < len(columns):
+        raise SndrError("the phase fit is rank deficient")
+    return solution[0] + solution[1] * n
+
+
+def shaped_spectrum(absolute):
+    """FFT of the circular first difference of the phase, less its line."""
+    residual = absolute - fit_line(absolute)
+    return np.fft.fft(residual - np.roll(residual, 1))
+
+
+def figures_of(spectrum):
+    power = np.abs(spectrum) ** 2
+    signal = power[TONE_BIN]
+    noise = power[list(NOISE_BINS)].sum()
+    if not signal > 0:
+        raise SndrError("no tone at bin 3")
+    if not noise > 0:
+        raise SndrError("no noise in band, SNDR cannot be computed")
+    amplitude = 2 * np.abs(spectrum[TONE_BIN]) / len(spectrum)
+    return {
+        "sndr_db": 10 * np.log10(signal / noise),
+        "hd2_dbc": 10 * np.log10(power[HD2_BIN] / signal) if power[HD2_BIN] > 0 else -np.inf,
+        "tone_counts": amplitude,
+        "gain_counts_per_mv": amplitude / RAIL_TONE_MV,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def measure(path):
+    record = read_record(path)
+    first = select_window(record)
+    check_toggles(record["word"][:first])
+    window = slice(first, first + LENGTH)
+    absolute = unwrap(record["phase"][window], record["code"][window])
+    figures = figures_of(shaped_spectrum(absolute))
+    figures["mean_steps"] = float(np.mean(record["code"][window]))
+    figures["record_start_ns"] = record["time"][first] / 1000
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise SndrError("SIGNOFF_DIR is not set")
+        figures = measure(pathlib.Path(folder) / RECORD)
+    except SndrError as error:
+        print(f"sndr: {error}", file=sys.stderr)
+        return 1
+    for name in ("sndr_db", "gain_counts_per_mv", "hd2_dbc", "mean_steps", "record_start_ns"):
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+# Sampler and sampler bank
+
+## 1 Design
+
+Each sampler is a StrongARM comparator that evaluates while clk is high and precharges while it is low. Its outputs drive two equal inverters, which set and reset a NOR SR latch, so q holds the decision for the whole period. q is high when inp is above inn.
+
+The input pair is NMOS. The ring phases cross near vdda/2, so at the slow supply of 1.14 V the pair runs at about 0.52 V of gate-source voltage once the tail drop and the kickback are taken off. There the gm/ID tables give the NMOS 2 times the PMOS current per width and 2.4 times its fT at ss and -40 C, and 1.5 times the current at ss and 105 C. The NMOS pair is still in moderate inversion at -40 C (gm/ID of 26), so the cold corner works, only more slowly. Evaluation on clk high with an NMOS tail also needs no inverted clock.
+
+The StrongARM outputs see only the two inverters (section 3 gives the reason). The NOR latch has strong set and reset devices and minimum feedback devices, because the feedback only has to hold the state between decisions.
+
+The bank contains sixteen phase buffers, the clock tree, sixteen samplers, the output loads and 9.6 pF of cap_cmim decoupling. Every ring phase drives one minimum inverter (0.15 um NMOS, 0.3 um PMOS) and nothing else, so sampler kickback and the 200 MHz supply current stay off the ring nodes and every phase carries the same load. The buffers invert, so sampler k takes the buffered p[k+8] on inp and the buffered p[k] on inn, and ph[k] is high while p[k] is high. Every buffered phase drives two sampler inputs, one inp and one inn.
+
+## 2 Ports and loads
+
+The bank has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| p0 to p15 | input | ring phases, one minimum inverter each |
+| clk | input | 200 MHz clock, sampling on the rising edge |
+| ph0 to ph15 | output | latched decisions (the SR latch's q), full swing on vdda |
+| vdda, vssa | supply | analog supply and ground |
+
+The estimated wire loads (cparasitic) are listed below.
+
+| Net | Load |
+|---|---|
+| bank clk input | 2 fF |
+| clock tree, first stage output | 2 fF |
+| clock spine to the 16 samplers | 25 fF |
+| each buffered phase | 2 fF |
+| each ph output and each qb | 4 fF (wire and next-stage input) |
+
+The clock tree is two inverters (2/4 um, then 10/20 um). The decision testbench instantiates the same subcircuit (sampler_clock) with sixteen sampler loads, so its clock edge is the bank's own.
+
+## 3 Decision time
+
+The decision testbench clocks one clock tree with sixteen samplers. Two of them have mirrored inputs at vdda/2 with 1 mV of differential overdrive through 15 kOhm, the switching resistance of a minimum phase buffer. The first rising edge decides at the opposite overdrive and sets the SR latch away from its metastable point (the design review, DR8). The input flips while clk is low, and the second edge is measured from the bench's clk node at 50% to q at 50%. The measurement fails when q does not start within 10% of the opposite rail, does not cross, or does not stay.
+
+The figures below are from the schematic with wire loads, made by `signoff sim signoff/liaripple.toml decision --corner CORNER` with `--at` as listed. The specification's limit is 1.2 ns at the slow corner at 105 C.
+
+| Corner | Temperature, supply | Rising q | Falling q | decision_ns | sampler_ua |
+|---|---|---|---|---|---|
+| slow (the row) | 105 C, 1.14 V | 1.064 ns | 0.952 ns | 1.064 | 7.23 |
+| slow, `--at temp=-40` | -40 C, 1.14 V | 1.802 ns | 1.692 ns | 1.802 | 6.59 |
+| tt, `--at temp=27` | 27 C, 1.20 V | 0.770 ns | 0.693 ns | 0.770 | 7.72 |
+| tt (the row's 105 C) | 105 C, 1.20 V | 0.683 ns | 0.604 ns | 0.683 | 8.23 |
+| fast | 105 C, 1.26 V | 0.488 ns | 0.433 ns | 0.488 | 9.40 |
+| fast, `--at temp=-40` | -40 C, 1.26 V | 0.570 ns | 0.518 ns | 0.570 | 8.37 |
+| fast, `--at temp=105 --at vdd=1.14` | 105 C, 1.14 V | 0.588 ns | 0.524 ns | 0.588 | 8.25 |
+
+sampler_ua is the mean vdda current of one measured sampler over the second clock period, which contains one change of state.
+
+The slow corner at -40 C takes 1.8 ns at 1 mV, more than the 1.5 ns that the timing budget of the architecture (section 4.5) assumes, but still 0.7 ns ahead of the falling edge at which the logic registers ph. This temperature carries no row.
+
+Rising q is the slower polarity, because it passes the inverter, the set device on qb and then the series PMOS of the NOR. Of the 1.064 ns at the slow corner, the clock tree takes about 0.15 ns, the integration of the StrongARM about 0.45 ns, the regeneration about 0.3 ns, and the inverter and latch the rest.
+
+## 4 Regeneration
+
+The regeneration time constant was taken from the slope of decision time against the logarithm of the overdrive, with variants of the decision testbench at 10 uV, 100 uV, 1 mV and 10 mV of differential overdrive run in a scratch folder outside the sign-off configuration. At ss, 1.14 V and 105 C the decision time grows by 0.195 ns per decade below 100 uV (tau of 85 ps), and at tt by 0.135 ns per decade (tau of 59 ps). At the slow corner an input of 1 mV times exp(-(2.2 - 1.06) / 0.085), about 2 nV, is therefore still resolved 2.2 ns after the edge.
+
+## 5 Current of the bank
+
+A scratch testbench outside the sign-off configuration drove the bank's sixteen phases from pulse sources at 80 MHz with 300 ps edges through 1 kOhm, and clocked it at 200 MHz. The mean vdda current over eight clocks was 185 uA at tt (27 C, 1.20 V) and 204 uA at the fast corner (105 C, 1.26 V), against a budget of 350 uA at tt. Every decision in that run was a thermometer code with eight ones and ph[k] high while p[k] was high. The bank's current on the ring, as the converter runs it, is part of the sndr testbench's power figure.
