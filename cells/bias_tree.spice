@@ -5,11 +5,11 @@
 .subckt bias_tree iref ictl ifloor vdda vssa
 
 * reference diode and PMOS feed, 10 uA to 5 uA
-xNR iref iref vssa vssa sg13_lv_nmos w=4u l=2u ng=2
-xNP pd   iref vssa vssa sg13_lv_nmos w=2u l=2u ng=1
+xNR iref iref vssa vssa sg13_lv_nmos w=4u  l=2u ng=2   $ 2.5 uA/um
+xNP pd   iref vssa vssa sg13_lv_nmos w=2u  l=2u ng=1   $ half the reference
 
 * PMOS diode and outputs, 1 uA a unit
-xPR pd     pd vdda vdda sg13_lv_pmos w=10u l=2u ng=5
-xPC ictl   pd vdda vdda sg13_lv_pmos w=8u  l=2u ng=4
-xPF ifloor pd vdda vdda sg13_lv_pmos w=2u  l=2u ng=1
+xPR pd     pd vdda vdda sg13_lv_pmos w=10u l=2u ng=5   $ five units
+xPC ictl   pd vdda vdda sg13_lv_pmos w=8u  l=2u ng=4   $ centre current, four units
+xPF ifloor pd vdda vdda sg13_lv_pmos w=2u  l=2u ng=1   $ floor current, a quarter of the centre
 .ends bias_tree

@@ -7,11 +7,11 @@
 * ------------------------------------------------------------------------------
 
 .subckt ring_inverter in out vnc vnf vp vdda vssa
-xPS sp   vp   vdda vdda sg13_lv_pmos w=4.7u  l=0.5u ng=1
-xPW out  in   sp   vdda sg13_lv_pmos w=8u    l=0.13u ng=4
-xNW out  in   sn   vssa sg13_lv_nmos w=4u    l=0.13u ng=2
-xNC sn   vnc  vssa vssa sg13_lv_nmos w=4.26u l=1u    ng=1
-xNF sn   vnf  vssa vssa sg13_lv_nmos w=3.25u l=1u    ng=1
+xPS sp   vp   vdda vdda sg13_lv_pmos w=4.7u  l=0.5u  ng=1   $ 4.7x the copy diode, equal to the NMOS starving current
+xPW out  in   sp   vdda sg13_lv_pmos w=8u    l=0.13u ng=4   $ load of the previous stage, drive far above 26 uA
+xNW out  in   sn   vssa sg13_lv_nmos w=4u    l=0.13u ng=2   $ half the PMOS for a mid-rail threshold
+xNC sn   vnc  vssa vssa sg13_lv_nmos w=4.26u l=1u    ng=1   $ 4.26x ictl, 80 MHz at 4.4 uA
+xNF sn   vnf  vssa vssa sg13_lv_nmos w=3.25u l=1u    ng=1   $ 6.5x ifloor, 28% of the centre starving current
 .ends ring_inverter
 
 * ------------------------------------------------------------------------------
@@ -23,12 +23,14 @@ xA a  o  vnc vnf vp vdda vssa ring_inverter
 xB ab ob vnc vnf vp vdda vssa ring_inverter
 
 * keeper latch
-xKP1 ob o  kp vdda sg13_lv_pmos w=0.5u l=0.13u
+xKP1 ob o  kp vdda sg13_lv_pmos w=0.5u  l=0.13u
 xKN1 ob o  kn vssa sg13_lv_nmos w=0.3u l=0.13u
-xKP2 o  ob kp vdda sg13_lv_pmos w=0.5u l=0.13u
+xKP2 o  ob kp vdda sg13_lv_pmos w=0.5u  l=0.13u
 xKN2 o  ob kn vssa sg13_lv_nmos w=0.3u l=0.13u
 
-* keeper head and tail, 1/8 of one inverter
+* Keeper head and tail carry 1/8 of one inverter's starving current from
+* both masters, so the keeper share stays at 12.5% at every corner and in
+* overload (below the 20% that DR1 allows).
 xKH kp vp  vdda vdda sg13_lv_pmos w=0.59u l=0.5u
 xKC kn vnc vssa vssa sg13_lv_nmos w=0.53u l=1u
 xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=1u
@@ -41,11 +43,11 @@ xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=1u
 .subckt ring ictl ifloor en p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda vssa
 
 * control and floor masters
-xMC ictl   ictl   vssa vssa sg13_lv_nmos w=1u   l=1u
-xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=1u
+xMC ictl   ictl   vssa vssa sg13_lv_nmos w=1u   l=1u     $ 4.4 uA/um, keeps ictl near the dummy drain voltage
+xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=1u     $ same density as the control master at 1.1 uA
 
 * PMOS copy of the total starving current
-xCC vp vp     vdda vdda sg13_lv_pmos w=1u   l=0.5u
+xCC vp vp     vdda vdda sg13_lv_pmos w=1u   l=0.5u     $ 5.5 uA, Vsg near 0.6 V
 xYC vp ictl   vssa vssa sg13_lv_nmos w=1u   l=1u
 xYF vp ifloor vssa vssa sg13_lv_nmos w=0.5u l=1u
 
@@ -60,10 +62,10 @@ xS7 p13 p5  p6  p14 ictl ifloor vp vdda vssa ring_stage
 xS8 p6  p14 p15 p7  ictl ifloor vp vdda vssa ring_stage
 
 * start kick, stage 1 held apart while en is low
-xEP enb en   vdda vdda sg13_lv_pmos w=0.3u l=0.13u
+xEP enb en   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u
 xEN enb en   vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xKL p0  enb  vssa vssa sg13_lv_nmos w=0.5u l=0.13u
-xKH p8  en   vdda vdda sg13_lv_pmos w=1u   l=0.13u
+xKL p0  enb  vssa vssa sg13_lv_nmos w=0.5u  l=0.13u    $ overrides a starved pull-up of 26 uA
+xKH p8  en   vdda vdda sg13_lv_pmos w=1u    l=0.13u
 
 * wire loads
 xW0  p0  vssa cparasitic c=2f

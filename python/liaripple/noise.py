@@ -1,0 +1,112 @@
+# ==============================================================================
+# noise.py : input-referred noise estimate from .noise runs
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+from liaripple.records import RecordError, read_wrdata, run_folder
+
+BAND_HZ = (0.1e6, 5e6)
+
+# ngspice has no periodic noise analysis, so the ring enters as the current
+# noise of one starved inverter's conducting path at its switching point. Each
+# of the 16 transitions in a period integrates that noise over one stage
+# delay, which gives a white frequency noise S_f = f0^2 S_i / I^2, the same as
+# a current noise S_i on the starving current itself. Referred through the
+# mirror ratio to ictl, it is divided by the transconductance like the
+# transconductor's own output noise.
+
+
+# ------------------------------------------------------------------------------
+# Integration
+# ------------------------------------------------------------------------------
+
+def band_power(frequency, density, band=BAND_HZ):
+    """Integral of a power density over the band, by the trapezoid rule on
+    the simulated points with the band edges interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    low, high = band
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise RecordError(f"the spectrum covers {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                          f"not the band {low:g} to {high:g} Hz")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise RecordError("the noise density is negative or not a number")
+    inside = (frequency > low) & (frequency < high)
+    log_f = np.log(frequency)
+    edges = np.interp(np.log([low, high]), log_f, density)
+    f = np.concatenate(([low], frequency[inside], [high]))
+    d = np.concatenate(([edges[0]], density[inside], [edges[1]]))
+    return float(np.trapezoid(d, f))
+
+
+def band_average(frequency, value, band=BAND_HZ):
+    return band_power(frequency, value, band) / (band[1] - band[0])
+
+
+# ------------------------------------------------------------------------------
+# Estimate
+# ------------------------------------------------------------------------------
+
+def estimate(input_network, transconductor, ring, transfer):
+    """Input-referred noise power (V^2) of each part over the band.
+
+    input_network   (f, V/rtHz) of vg - vb referred to the rail
+    transconductor  (f, V/rtHz) of ictl referred to vg
+    ring            (f, A/rtHz) of one starved inverter's path current
+    transfer        (f, rail gain, transconductance in S, mirror ratio)
+    """
+    f_ac, rail_gain, gm, ratio = transfer
+    gain = band_average(f_ac, rail_gain)
+    transconductance = band_average(f_ac, gm)
+    mirror = band_average(f_ac, ratio)
+    if not gain > 0 or not transconductance > 0 or not mirror > 0:
+        raise RecordError("rail gain, transconductance and mirror ratio must be positive")
+    parts = {
+        "input_network": band_power(input_network[0], input_network[1] ** 2),
+        "transconductor": band_power(transconductor[0], transconductor[1] ** 2) / gain ** 2,
+        "ring": band_power(ring[0], ring[1] ** 2) / (mirror * transconductance * gain) ** 2,
+    }
+    return parts, {"rail_gain": gain, "gm_us": transconductance * 1e6, "mirror_ratio": mirror}
+
+
+def column(columns, name, path):
+    if name not in columns:
+        raise RecordError(f"{path} lacks the vector {name}")
+    return columns[name]
+
+
+def main(environ=os.environ):
+    try:
+        folder = run_folder(environ)
+        spectra = {}
+        for part, vector in (("input", "inoise_spectrum"), ("gm", "inoise_spectrum"),
+                             ("ring", "onoise_spectrum")):
+            path = folder / f"noise_{part}.txt"
+            f, columns = read_wrdata(path)
+            spectra[part] = (f, column(columns, vector, path))
+        path = folder / "noise_ac.txt"
+        f, columns = read_wrdata(path)
+        transfer = (f, column(columns, "rail_gain", path), column(columns, "gm", path),
+                    column(columns, "mirror_ratio", path))
+        ring_f, ring_v = spectra["ring"]
+        ring = (ring_f, ring_v / column(columns, "sense_ohm", path)[0])
+        parts, factors = estimate(spectra["input"], spectra["gm"], ring, transfer)
+    except RecordError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    for name, value in factors.items():
+        print(f"{name} = {value:.6g}")
+    for name, power in parts.items():
+        print(f"{name}_uv = {np.sqrt(power) * 1e6:.4f}")
+    print(f"input_noise_uv = {np.sqrt(sum(parts.values())) * 1e6:.4f}")
+    print("noise: an estimate from .noise at the operating point, not a periodic noise analysis",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+# ==============================================================================
+# test_noise.py : noise integration and estimate on known spectra
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from liaripple import noise
+from liaripple.records import RecordError
+
+F = np.logspace(4, 8, 161)
+
+
+def test_white_density_integrates_to_its_bandwidth():
+    power = noise.band_power(F, np.full_like(F, 1e-16))
+    assert power == pytest.approx(1e-16 * 4.9e6, rel=1e-9)
+
+
+def test_pink_density_integrates_to_its_logarithm():
+    power = noise.band_power(F, 1e-12 / F)
+    assert power == pytest.approx(1e-12 * np.log(50), rel=2e-3)
+
+
+def test_band_edges_outside_the_spectrum_fail():
+    with pytest.raises(RecordError):
+        noise.band_power(np.logspace(5.5, 8, 50), np.ones(50))
+    with pytest.raises(RecordError):
+        noise.band_power(np.logspace(4, 6, 50), np.ones(50))
+
+
+def test_negative_or_nan_density_fails():
+    density = np.full_like(F, 1e-16)
+    density[40] = -1e-16
+    with pytest.raises(RecordError):
+        noise.band_power(F, density)
+    density[40] = np.nan
+    with pytest.raises(RecordError):
+        noise.band_power(F, density)
+
+
+def spectra(gm=100e-6, ratio=2.0, gain=0.5):
+    one = np.ones_like(F)
+    input_network = (F, 10e-9 * one)
+    transconductor = (F, 20e-9 * one)
+    ring = (F, 1e-12 * one)
+    transfer = (F, gain * one, gm * one, ratio * one)
+    return input_network, transconductor, ring, transfer
+
+
+def test_known_estimate():
+    parts, factors = noise.estimate(*spectra())
+    bandwidth = 4.9e6
+    assert parts["input_network"] == pytest.approx(1e-16 * bandwidth, rel=1e-9)
+    assert parts["transconductor"] == pytest.approx(4e-16 * bandwidth / 0.25, rel=1e-9)
+    # 1 pA/rtHz through a mirror ratio of 2 is 0.5 pA/rtHz at ictl, 5 nV/rtHz
+    # at the gate through 100 uS, and 10 nV/rtHz at the rail through 0.5.
+    assert parts["ring"] == pytest.approx(1e-16 * bandwidth, rel=1e-9)
+    assert factors["gm_us"] == pytest.approx(100)
+
+
+def test_transconductance_divides_the_ring_and_not_the_network():
+    low, _ = noise.estimate(*spectra(gm=100e-6))
+    high, _ = noise.estimate(*spectra(gm=200e-6))
+    assert high["ring"] == pytest.approx(low["ring"] / 4, rel=1e-9)
+    assert high["input_network"] == pytest.approx(low["input_network"], rel=1e-9)
+
+
+def test_zero_transconductance_fails():
+    with pytest.raises(RecordError):
+        noise.estimate(*spectra(gm=0.0))
+
+
+def test_missing_files_fail(tmp_path):
+    assert noise.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
+    assert noise.main({}) == 1
