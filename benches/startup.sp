@@ -5,9 +5,10 @@
 * ==============================================================================
 
 * Every scenario is its own copy of the IP with its own supplies, so one
-* transient covers them all. Ramps take 20 ns and en rises 5 ns after the
-* later ramp. Scenario s4 starts with both supplies up and every stage latched
-* with its two outputs equal, so only the start kick can launch it.
+* transient covers them all. Ramps take 20 ns, and en rises 30 ns after the
+* later ramp, once the settle divider has brought vg and vb together.
+* Scenario s4 starts with both supplies up and every stage latched with its
+* two outputs equal, so only the start kick can launch it.
 
 * ------------------------------------------------------------------------------
 * Scenario timing
@@ -26,7 +27,7 @@ rs1dd   s1_vdda  s1_vddip  0.5
 vs1rl   s1_rail  0  pwl(0 0 {late} 0 {late + ramp} {vrail})
 rs1rl   s1_rail  s1_railip  1
 .param s1_end = {late + ramp}
-vs1en   s1_esrc  0  pwl(0 0 {s1_end + 5n} 0 {s1_end + 6n} {vdd})
+vs1en   s1_esrc  0  pwl(0 0 {s1_end + 30n} 0 {s1_end + 31n} {vdd})
 rs1en   s1_esrc  s1_en  1k
 vs1ck   s1_csrc  0  pulse(0 {vdd} {s1_end} 50p 50p 2.45n 5n)
 rs1ck   s1_csrc  s1_clk  50
@@ -46,7 +47,7 @@ rs2dd   s2_vdda  s2_vddip  0.5
 vs2rl   s2_rail  0  pwl(0 0 {ramp} {vrail})
 rs2rl   s2_rail  s2_railip  1
 .param s2_end = {late + ramp}
-vs2en   s2_esrc  0  pwl(0 0 {s2_end + 5n} 0 {s2_end + 6n} {vdd})
+vs2en   s2_esrc  0  pwl(0 0 {s2_end + 30n} 0 {s2_end + 31n} {vdd})
 rs2en   s2_esrc  s2_en  1k
 vs2ck   s2_csrc  0  pulse(0 {vdd} {s2_end} 50p 50p 2.45n 5n)
 rs2ck   s2_csrc  s2_clk  50
@@ -66,7 +67,7 @@ rs3dd   s3_vdda  s3_vddip  0.5
 vs3rl   s3_rail  0  pwl(0 0 {ramp} {vrail})
 rs3rl   s3_rail  s3_railip  1
 .param s3_end = {ramp}
-vs3en   s3_esrc  0  pwl(0 0 {s3_end + 5n} 0 {s3_end + 6n} {vdd})
+vs3en   s3_esrc  0  pwl(0 0 {s3_end + 30n} 0 {s3_end + 31n} {vdd})
 rs3en   s3_esrc  s3_en  1k
 vs3ck   s3_csrc  0  pulse(0 {vdd} {s3_end} 50p 50p 2.45n 5n)
 rs3ck   s3_csrc  s3_clk  50

@@ -37,11 +37,10 @@ xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=1u
 .ends ring_stage
 
 * ------------------------------------------------------------------------------
-* Ring
+* Starving bias
 * ------------------------------------------------------------------------------
 
-.subckt ring ictl ifloor en p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda vssa
-
+.subckt ring_bias ictl ifloor vp vdda vssa
 * control and floor masters
 xMC ictl   ictl   vssa vssa sg13_lv_nmos w=1u   l=1u     $ 4.4 uA/um, keeps ictl near the dummy drain voltage
 xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=1u     $ same density as the control master at 1.1 uA
@@ -50,6 +49,17 @@ xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=1u     $ same density as the c
 xCC vp vp     vdda vdda sg13_lv_pmos w=1u   l=0.5u     $ 5.5 uA, Vsg near 0.6 V
 xYC vp ictl   vssa vssa sg13_lv_nmos w=1u   l=1u
 xYF vp ifloor vssa vssa sg13_lv_nmos w=0.5u l=1u
+
+.ends ring_bias
+
+* ------------------------------------------------------------------------------
+* Ring
+* ------------------------------------------------------------------------------
+
+.subckt ring ictl ifloor en p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda vssa
+
+* masters and PMOS copy
+xB  ictl ifloor vp vdda vssa ring_bias
 
 * stages, loop closed with a crossover
 xS1 p7  p15 p0  p8  ictl ifloor vp vdda vssa ring_stage

@@ -100,3 +100,10 @@ def test_garbled_record_fails(tmp_path):
 
 def test_missing_record_fails(tmp_path):
     assert startup.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
+
+
+def test_repeated_vector_fails(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("frequency gm gm\n1 2 0\n2 2 0\n3 2 0\n")
+    with pytest.raises(RecordError):
+        read_wrdata(path)

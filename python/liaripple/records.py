@@ -55,6 +55,8 @@ def read_wrdata(path):
     columns = {}
     for index, name in enumerate(names[1:], start=1):
         bare = re.sub(r"^v\((.*)\)$", r"\1", name).lower()
+        if bare in columns:
+            raise RecordError(f"{path}: vector {bare} stands twice (a complex vector?)")
         columns[bare] = data[:, index]
     return scale, columns
 
