@@ -37,7 +37,7 @@ $(COSIM): rtl/liaripple_logic.sv benches/cosim/liaripple_cosim.sv
 # ------------------------------------------------------------------------------
 
 convert: deps cosim
-	$(SIGNOFF) sim $(CONFIG) sndr --corner tt
+	$(SIGNOFF) sim $(CONFIG) sndr --corner tt --samples 0
 
 plots: deps
 	$(PYTHON) -m liaripple.plots spectrum $(SNDR_TT)/phase.txt doc/plots/spectrum_tt.png

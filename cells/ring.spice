@@ -7,11 +7,11 @@
 * ------------------------------------------------------------------------------
 
 .subckt ring_inverter in out vnc vnf vp vdda vssa
-xPS sp   vp   vdda vdda sg13_lv_pmos w=4.7u  l=0.5u  ng=1   $ 4.7x the copy diode, equal to the NMOS starving current
+xPS sp   vp   vdda vdda sg13_lv_pmos w=4.7u  l=0.26u ng=1   $ 1.2x the copy diode, short for a fast vp
 xPW out  in   sp   vdda sg13_lv_pmos w=8u    l=0.13u ng=4   $ load of the previous stage, drive far above 26 uA
 xNW out  in   sn   vssa sg13_lv_nmos w=4u    l=0.13u ng=2   $ half the PMOS for a mid-rail threshold
-xNC sn   vnc  vssa vssa sg13_lv_nmos w=4.26u l=1u    ng=1   $ 4.26x ictl, 80 MHz at 4.4 uA
-xNF sn   vnf  vssa vssa sg13_lv_nmos w=3.25u l=1u    ng=1   $ 6.5x ifloor, 28% of the centre starving current
+xNC sn   vnc  vssa vssa sg13_lv_nmos w=4.26u l=0.26u ng=1   $ 1.07x the master, 4x less gate than at l=1u
+xNF sn   vnf  vssa vssa sg13_lv_nmos w=3.25u l=0.26u ng=1   $ 6.5x ifloor, floor near 25% of the centre
 .ends ring_inverter
 
 * ------------------------------------------------------------------------------
@@ -31,9 +31,9 @@ xKN2 o  ob kn vssa sg13_lv_nmos w=0.3u l=0.13u
 * Keeper head and tail carry 1/8 of one inverter's starving current from
 * both masters, so the keeper share stays at 12.5% at every corner and in
 * overload (below the 20% that DR1 allows).
-xKH kp vp  vdda vdda sg13_lv_pmos w=0.59u l=0.5u
-xKC kn vnc vssa vssa sg13_lv_nmos w=0.53u l=1u
-xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=1u
+xKH kp vp  vdda vdda sg13_lv_pmos w=0.59u l=0.26u
+xKC kn vnc vssa vssa sg13_lv_nmos w=0.53u l=0.26u
+xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=0.26u
 .ends ring_stage
 
 * ------------------------------------------------------------------------------
@@ -41,14 +41,17 @@ xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=1u
 * ------------------------------------------------------------------------------
 
 .subckt ring_bias ictl ifloor vp vdda vssa
-* control and floor masters
-xMC ictl   ictl   vssa vssa sg13_lv_nmos w=1u   l=1u     $ 4.4 uA/um, keeps ictl near the dummy drain voltage
-xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=1u     $ same density as the control master at 1.1 uA
+* The control master carries about the starving current of one inverter, so
+* its gm charges the slaves' gates within a nanosecond. A master at a quarter
+* of that current lagged by 5 to 15 ns, and because its gm follows the signal
+* the lag turned into HD2 of -30 dBc at the test tone.
+xMC ictl   ictl   vssa vssa sg13_lv_nmos w=4u   l=0.26u  $ 4 uA/um, ictl near 0.41 V for the subtraction mirror
+xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=0.26u  $ same density as the control master at 1.1 uA
 
 * PMOS copy of the total starving current
-xCC vp vp     vdda vdda sg13_lv_pmos w=1u   l=0.5u     $ 5.5 uA, Vsg near 0.6 V
-xYC vp ictl   vssa vssa sg13_lv_nmos w=1u   l=1u
-xYF vp ifloor vssa vssa sg13_lv_nmos w=0.5u l=1u
+xCC vp vp     vdda vdda sg13_lv_pmos w=4u   l=0.26u    $ 21 uA, vp diode gm close to the slaves' current
+xYC vp ictl   vssa vssa sg13_lv_nmos w=4u   l=0.26u
+xYF vp ifloor vssa vssa sg13_lv_nmos w=2u   l=0.26u    $ 4x the floor master
 
 .ends ring_bias
 

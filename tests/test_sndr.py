@@ -4,6 +4,7 @@
 
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 
@@ -201,8 +202,15 @@ def test_altered_line_fails(tmp_path, change, message):
         sndr.measure(tmp_path / "phase.txt")
 
 
-def test_main_prints_figures():
-    result = run_main(CASES / "sndr" / "on_bin")
+CONVERGED_LOG = "Note: Dynamic gmin stepping completed\n\nInitial Transient Solution\n"
+
+
+def test_main_prints_figures(tmp_path):
+    shutil.copy(CASES / "sndr" / "on_bin" / "phase.txt", tmp_path / "phase.txt")
+    result = run_main(tmp_path)
+    assert result.returncode != 0 and "run.log" in result.stderr
+    (tmp_path / "run.log").write_text(CONVERGED_LOG)
+    result = run_main(tmp_path)
     assert result.returncode == 0, result.stderr
     found = printed(result.stdout)
     assert set(found) == {"sndr_db", "gain_counts_per_mv", "hd2_dbc", "mean_steps", "record_start_ns"}

@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+from liaripple.records import RecordError
+from liaripple.runlog import check_run
+
 RECORD = "phase.txt"
 FIELDS = 5
 
@@ -163,7 +166,8 @@ def main():
         if not folder:
             raise SndrError("SIGNOFF_DIR is not set")
         figures = measure(pathlib.Path(folder) / RECORD)
-    except SndrError as error:
+        check_run(pathlib.Path(folder))
+    except (SndrError, RecordError) as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1
     for name in ("sndr_db", "gain_counts_per_mv", "hd2_dbc", "mean_steps", "record_start_ns"):

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from liaripple.records import RecordError, read_wrdata, run_folder
+from liaripple.runlog import check_run
 
 # A phase oscillates at full swing once it passes 10% and 90% of the supply on
 # every half period. The floor current keeps the ring above 20 MHz, so a gap of
@@ -120,6 +121,7 @@ def startup(t, columns):
 def main(environ=os.environ):
     try:
         folder = run_folder(environ)
+        check_run(folder)
         t, columns = read_wrdata(folder / "startup.txt")
         value, worst, started, results = startup(t, columns)
     except RecordError as error:
