@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt ring_inverter in out vnc vnf vp vdda vssa
-xPS sp   vp   vdda vdda sg13_lv_pmos w=4.7u  l=0.26u ng=1   $ 1.2x the copy diode, short for a fast vp
+xPS sp   vp   vdda vdda sg13_lv_pmos w=3.7u  l=0.26u ng=1   $ 0.93x the degenerated copy diode, PMOS current equal to the NMOS
 xPW out  in   sp   vdda sg13_lv_pmos w=8u    l=0.13u ng=4   $ load of the previous stage, drive far above 26 uA
 xNW out  in   sn   vssa sg13_lv_nmos w=4u    l=0.13u ng=2   $ half the PMOS for a mid-rail threshold
 xNC sn   vnc  vssa vssa sg13_lv_nmos w=4.26u l=0.26u ng=1   $ 1.07x the master, 4x less gate than at l=1u
@@ -31,7 +31,7 @@ xKN2 o  ob kn vssa sg13_lv_nmos w=0.3u l=0.13u
 * Keeper head and tail carry 1/8 of one inverter's starving current from
 * both masters, so the keeper share stays at 12.5% at every corner and in
 * overload (below the 20% that DR1 allows).
-xKH kp vp  vdda vdda sg13_lv_pmos w=0.59u l=0.26u
+xKH kp vp  vdda vdda sg13_lv_pmos w=0.46u l=0.26u   $ 1/8 of xPS
 xKC kn vnc vssa vssa sg13_lv_nmos w=0.53u l=0.26u
 xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=0.26u
 .ends ring_stage
@@ -49,10 +49,15 @@ xMC ictl   ictl   vssa vssa sg13_lv_nmos w=4u   l=0.26u  $ 4 uA/um, ictl near 0.
 xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=0.26u  $ same density as the control master at 1.1 uA
 
 * PMOS copy of the total starving current
-xCC vp vp     vdda vdda sg13_lv_pmos w=4u   l=0.26u    $ 21 uA, vp diode gm close to the slaves' current
-xYC vp ictl   vssa vssa sg13_lv_nmos w=4u   l=0.26u
+* The copy's drain (vp) falls while ictl rises with the current, so xYC
+* compresses against the master (+0.9/V of k2/k1 in its current at tt). The
+* copy's geometry stays that of the master, because a longer copy at equal
+* current tracked worse. Instead the copy diode is degenerated, which expands
+* the slaves' current by about as much.
+xCC vp vp     scc vdda sg13_lv_pmos w=4u   l=0.26u    $ 32 uA, vp diode gm close to the slaves' current
+xRCC vdda scc vssa rppd w=1u l=3.85u b=0              $ 1 kOhm, P-path k2/k1 from +0.50 to -0.35 per volt
+xYC vp ictl   vssa vssa sg13_lv_nmos w=4u   l=0.26u    $ same as the master
 xYF vp ifloor vssa vssa sg13_lv_nmos w=2u   l=0.26u    $ 4x the floor master
-
 .ends ring_bias
 
 * ------------------------------------------------------------------------------
