@@ -46,6 +46,7 @@ tables: deps
 	$(PYTHON) -m liaripple.tables
 	$(PYTHON) -m liaripple.tables --corner ss --temp -40
 	$(PYTHON) -m liaripple.tables --corner ff --temp 105
+	$(PYTHON) -m liaripple.delay_table
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -89,9 +89,9 @@ xring ictl ifloor en {phases} vdd_r 0 ring
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p0) i(vmr) @n.xring.xmc.nsg13_lv_nmos[ids] @n.xring.xmf.nsg13_lv_nmos[ids]
+save v(p0) i(vmr) @n.xring.xb.xmc.nsg13_lv_nmos[ids] @n.xring.xb.xmf.nsg13_lv_nmos[ids]
 tran 10p {TSTOP}
-wrdata delay.txt v(p0) i(vmr) @n.xring.xmc.nsg13_lv_nmos[ids] @n.xring.xmf.nsg13_lv_nmos[ids]
+wrdata delay.txt v(p0) i(vmr) @n.xring.xb.xmc.nsg13_lv_nmos[ids] @n.xring.xb.xmf.nsg13_lv_nmos[ids]
 .endc
 .end
 """

@@ -25,7 +25,40 @@ quantisation noise is shaped by (1 - z^-1).
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification with the figure measured so far. Every figure is from
+the schematic (kit junction areas and estimated wire loads), because no block is drawn yet. Each was made by
+`signoff sim signoff/liaripple.toml BENCH --corner CORNER` on commit ab989a5 (the command is given where it differs),
+and the sign-off run in CI repeats them all. Rows marked pending stand in signoff/pending with their reason.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| sndr_typical (dB) | 43 min | 47.5 | | | met |
+| sndr_corners (dB) | 38 min | 47.5 | 43.6 | 28.7 | pending, HD2 at fast |
+| sndr_mismatch (dB, 5 seeds at tt) | 38 min | 42.6 to 46.3 | | | met |
+| gain (counts/mV) | 0.05 min | 0.0999 | 0.0885 | 0.0780 | met |
+| power (mW) | 1.2 max | 0.955 | (0.69) | (1.35) | met at tt, the only corner it binds |
+| input_highpass (kHz) | 20 max | 9.6 | 6.1 | 16.8 | met |
+| ring_startup (ns) | 100 max | 36.6 | 44.3 | 34.7 | met |
+| ring_steps_low (steps) | 1 min | 4.49 | 3.46 | 8.30 | met |
+| ring_steps_high (steps) | 15 max | 12.62 | 10.64 | 14.66 | met |
+| decision_time (ns, slow at 105 C) | 1.2 max | | 1.064 | | met |
+| noise (uV rms, estimate) | 180 max | 62.4 | 60.5 | 68.8 | met |
+| noise_stretch (uV rms, estimate) | 120 max | 62.4 | 60.5 | 68.8 | met |
+| model_agreement, model_closed_form, model_hd3 | | | | | pending, model not built |
+| logic_bench, logic_reset | | | | | pending, not built |
+| flow_setup, flow_hold, flow_derate, flow_routing | | | | | pending, flow not built |
+
+The SNDR deck takes 451 s on one thread at the slow corner (measured with other runs sharing the machine), within
+the 10 minute budget. The tt spectrum below is written by `make` (python/liaripple/plots.py) from the sndr record. The noise figure is an estimate from
+.noise at the operating point, because ngspice has no periodic noise analysis. At the fast corner the tuning curve's
+second-order term (k2/k1 of -2.4/V) sets HD2 at -28.8 dBc, which is the one binding row still missed; it stands in
+signoff/pending with the reason.
+
+![Shaped code spectrum at tt](doc/plots/spectrum_tt.png)
+
+en must stay low until 30 ns after both supplies have settled, so that the input's settle divider brings vg to vb
+before the gate is released, and the start-up figures above use that sequence. While en is low the settle divider
+draws 0.75 mA from vdda.
 
 ## 2 Use
 
