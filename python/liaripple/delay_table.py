@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import os
 import pathlib
 import re
 import subprocess
@@ -12,11 +11,8 @@ import tempfile
 
 import numpy as np
 
+from liaripple.kit import MODELS, SPICEINIT
 from liaripple.records import RecordError, crossings, read_wrdata
-
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
 
 # corner: MOS, resistor and capacitor sections, supply, temperature
 CORNERS = {
@@ -29,14 +25,6 @@ TSTOP = 240e-9
 SETTLE = 80e-9
 COLUMNS = ("corner", "iref_ua", "ictl_ua", "ifloor_ua", "starve_ua", "stage_delay_ps",
            "freq_mhz", "ring_ua")
-
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-osdi {OSDI}/psp103.osdi
-osdi {OSDI}/psp103_nqs.osdi
-osdi {OSDI}/r3_cmc.osdi
-osdi {OSDI}/mosvar.osdi
-"""
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import argparse
-import os
 import pathlib
 import subprocess
 import sys
@@ -11,23 +10,13 @@ import tempfile
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
+from liaripple.kit import MODELS, SPICEINIT
 
 LENGTHS_UM = (0.13, 0.26, 0.5, 1.0, 2.0)
 WIDTH_UM = 2.0
 VDS = 0.6
 VGS_STEP = 0.02
 COLUMNS = ("l_um", "vgs", "id_per_w_ua_um", "gm_id", "gm_gds", "ft_ghz", "vth")
-
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-osdi {OSDI}/psp103.osdi
-osdi {OSDI}/psp103_nqs.osdi
-osdi {OSDI}/r3_cmc.osdi
-osdi {OSDI}/mosvar.osdi
-"""
 
 
 # ------------------------------------------------------------------------------
