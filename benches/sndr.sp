@@ -8,6 +8,10 @@
 * clocks after 200 ns of settling, and the run starts from the operating point
 * with both supplies up, en high and the outputs of stage 1 set apart.
 
+* The record is quantised to a sixteenth of a ring period, so ngspice's
+* default reltol is enough here, and it runs 1.6 times faster than 1e-4.
+.options reltol=1e-3
+
 .param fclk  = 200meg
 .param ftone = {3 * fclk / 256}
 .param tone  = 30m

@@ -14,6 +14,10 @@
 * Scenario timing
 * ------------------------------------------------------------------------------
 
+* Start-up is judged at 10% and 90% of the supply, so ngspice's default
+* reltol is enough here.
+.options reltol=1e-3
+
 .param ramp = 20n
 .param gap  = 10n
 .param late = {ramp + gap}

@@ -70,33 +70,33 @@ save v(p0) v(vdda) i(vmb) i(vmg) i(vmr)
 
 alterparam vdiff = -0.04
 reset
-tran 10p 200n
+tran 20p 180n
 wrdata tuning_m40.txt v(p0) v(vdda) i(vmb) i(vmg) i(vmr)
 
 alterparam vdiff = -0.02
 reset
-tran 10p 200n
+tran 20p 180n
 wrdata tuning_m20.txt v(p0) v(vdda) i(vmb) i(vmg) i(vmr)
 
 alterparam vdiff = 0
 reset
-tran 10p 200n
+tran 20p 180n
 wrdata tuning_0.txt v(p0) v(vdda) i(vmb) i(vmg) i(vmr)
 
 alterparam vdiff = 0.02
 reset
-tran 10p 200n
+tran 20p 180n
 wrdata tuning_p20.txt v(p0) v(vdda) i(vmb) i(vmg) i(vmr)
 
 alterparam vdiff = 0.04
 reset
-tran 10p 200n
+tran 20p 180n
 wrdata tuning_p40.txt v(p0) v(vdda) i(vmb) i(vmg) i(vmr)
 
-* the floor alone runs near 15 MHz, so this point runs twice as long
+* the floor alone runs near 25 MHz, so this point runs twice as long
 alterparam vdiff = 0.3
 reset
-tran 10p 400n
+tran 20p 360n
 wrdata tuning_p300.txt v(p0) v(vdda) i(vmb) i(vmg) i(vmr)
 .endc
 

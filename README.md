@@ -27,8 +27,10 @@ quantisation noise is shaped by (1 - z^-1).
 
 The table below gives every row of the specification with the figure measured so far. Every figure is from
 the schematic (kit junction areas and estimated wire loads), because no block is drawn yet. Each was made by
-`signoff sim signoff/liaripple.toml BENCH --corner CORNER` on commit ab989a5 (the command is given where it differs),
-and the sign-off run in CI repeats them all. Rows marked pending stand in signoff/pending with their reason.
+`signoff sim signoff/liaripple.toml BENCH --corner CORNER` on commit ab989a5 with the design sessions' ngspice build
+and the decks of that commit, and the sign-off run in CI repeats them all. The sndr, startup and tuning decks have
+since been made faster (reltol of 1e-3 in sndr and startup, shorter tuning points); the sndr deck then gave 47.7 dB
+at tt and the tuning bench the same steps within 0.01. Rows marked pending stand in signoff/pending with their reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -48,8 +50,9 @@ and the sign-off run in CI repeats them all. Rows marked pending stand in signof
 | logic_bench, logic_reset | | | | | pending, not built |
 | flow_setup, flow_hold, flow_derate, flow_routing | | | | | pending, flow not built |
 
-The SNDR deck takes 451 s on one thread at the slow corner (measured with other runs sharing the machine), within
-the 10 minute budget. The tt spectrum below is written by `make` (python/liaripple/plots.py) from the sndr record. The noise figure is an estimate from
+The SNDR deck takes 451 s on one thread at the slow corner with the faster ngspice build of the design sessions,
+and about 16 minutes with the stock ngspice 45 that CI runs (`FARM_NGSPICE=0`), which misses the 10 minute budget of
+the design review (DR5). The tt spectrum below is written by `make` (python/liaripple/plots.py) from the sndr record. The noise figure is an estimate from
 .noise at the operating point, because ngspice has no periodic noise analysis. At the fast corner the tuning curve's
 second-order term (k2/k1 of -2.4/V) sets HD2 at -28.8 dBc, which is the one binding row still missed; it stands in
 signoff/pending with the reason.
