@@ -11,7 +11,7 @@ xPS sp   vp   vdda vdda sg13_lv_pmos w=3.7u  l=0.26u ng=1   $ 0.93x the degenera
 xPW out  in   sp   vdda sg13_lv_pmos w=8u    l=0.13u ng=4   $ load of the previous stage, drive far above 26 uA
 xNW out  in   sn   vssa sg13_lv_nmos w=4u    l=0.13u ng=2   $ half the PMOS for a mid-rail threshold
 xNC sn   vnc  vssa vssa sg13_lv_nmos w=4.26u l=0.26u ng=1   $ 1.07x the master, 4x less gate than at l=1u
-xNF sn   vnf  vssa vssa sg13_lv_nmos w=3.25u l=0.26u ng=1   $ 6.5x ifloor, floor near 25% of the centre
+xNF sn   vnf  vssa vssa sg13_lv_nmos w=3.25u l=0.26u ng=1   $ 6.5x ifloor, 28% of the total starving current at tt
 .ends ring_inverter
 
 * ------------------------------------------------------------------------------

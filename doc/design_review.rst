@@ -58,9 +58,9 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
        CI limit.
      - high
      - The SNDR deck is budgeted at 10 minutes on one thread at the slow corner. Faults aim at short benches.
-     - the SNDR deck's run time at the slow corner (451 s on one thread with the design sessions' ngspice build,
-       about 16 minutes with the stock build that CI runs, which misses the budget and is listed in signoff/pending)
-       and the whole CI time, both written in the README.
+     - the SNDR deck's run time at the slow corner (919 s on one thread in the CI run, with the stock ngspice build
+       that CI uses, which misses the budget and is listed in signoff/pending) and the whole CI time, both written in
+       the README.
    * - DR6
      - rhigh falls to 0.833 of its 27 C value at 105 C on top of its bcs spread, so 0.8 MOhm with 14.7 pF puts the
        high-pass corner at 24 kHz at the fast corner.

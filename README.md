@@ -25,24 +25,22 @@ quantisation noise is shaped by (1 - z^-1).
 
 ## 1 Results
 
-The table below gives every row of the specification with the figure measured so far. Every figure is from
-the schematic (kit junction areas and estimated wire loads), because no block is drawn yet. Each was made by
-`signoff sim signoff/liaripple.toml BENCH --corner CORNER` on commit ab989a5 with the design sessions' ngspice build
-and the decks of that commit, and the sign-off run in CI repeats them all. The sndr, startup and tuning decks have
-since been made faster (reltol of 1e-3 in sndr and startup, shorter tuning points); the sndr deck then gave 47.7 dB
-at tt and the tuning bench the same steps within 0.01. Rows marked pending stand in signoff/pending with their reason.
+The table below gives every row of the specification with its figure from the sign-off run of commit c54f982
+(`bash .ci/run` on a clean clone, with the stock ngspice 45 that CI runs). Every figure is from the schematic (kit
+junction areas and estimated wire loads), because no block is drawn yet. Rows marked pending stand in
+signoff/pending with their reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| sndr_typical (dB) | 43 min | 47.5 | | | met |
-| sndr_corners (dB) | 38 min | 47.5 | 43.6 | 28.7 | pending, HD2 at fast |
-| sndr_mismatch (dB, 5 seeds at tt) | 38 min | 42.6 to 46.3 | | | met |
-| gain (counts/mV) | 0.05 min | 0.0999 | 0.0885 | 0.0780 | met |
-| power (mW) | 1.2 max | 0.955 | (0.69) | (1.35) | met at tt, the only corner it binds |
+| sndr_typical (dB) | 43 min | 47.7 | | | met |
+| sndr_corners (dB) | 38 min | 47.7 | 43.5 | 28.8 | pending, HD2 at fast |
+| sndr_mismatch (dB, 5 seeds at tt) | 38 min | 42.5 to 47.4 | | | met |
+| gain (counts/mV) | 0.05 min | 0.0999 | 0.0884 | 0.0780 | met |
+| power (mW) | 1.2 max | 0.955 | | | met |
 | input_highpass (kHz) | 20 max | 9.6 | 6.1 | 16.8 | met |
 | ring_startup (ns) | 100 max | 36.6 | 44.3 | 34.7 | met |
 | ring_steps_low (steps) | 1 min | 4.49 | 3.46 | 8.30 | met |
-| ring_steps_high (steps) | 15 max | 12.62 | 10.64 | 14.66 | met |
+| ring_steps_high (steps) | 15 max | 12.61 | 10.64 | 14.65 | met |
 | decision_time (ns, slow at 105 C) | 1.2 max | | 1.064 | | met |
 | noise (uV rms, estimate) | 180 max | 62.4 | 60.5 | 68.8 | met |
 | noise_stretch (uV rms, estimate) | 120 max | 62.4 | 60.5 | 68.8 | met |
@@ -50,12 +48,17 @@ at tt and the tuning bench the same steps within 0.01. Rows marked pending stand
 | logic_bench, logic_reset | | | | | pending, not built |
 | flow_setup, flow_hold, flow_derate, flow_routing | | | | | pending, flow not built |
 
-The SNDR deck takes 451 s on one thread at the slow corner with the faster ngspice build of the design sessions,
-and about 16 minutes with the stock ngspice 45 that CI runs (`FARM_NGSPICE=0`), which misses the 10 minute budget of
-the design review (DR5). The tt spectrum below is written by `make` (python/liaripple/plots.py) from the sndr record. The noise figure is an estimate from
-.noise at the operating point, because ngspice has no periodic noise analysis. At the fast corner the tuning curve's
-second-order term (k2/k1 of -2.4/V) sets HD2 at -28.8 dBc, which is the one binding row still missed; it stands in
-signoff/pending with the reason.
+The power row binds at tt alone. The sndr bench drew 0.69 mW at slow and 1.35 mW at fast in design runs
+(`signoff sim signoff/liaripple.toml sndr --corner slow --samples 0` and likewise fast, commit ab989a5). At the fast
+corner the tuning curve's second-order term (k2/k1 of -2.4/V on the tuning bench) sets HD2 at -28.8 dBc, which is
+the one binding row still missed.
+
+The noise figure is an estimate from .noise at the operating point, because ngspice has no periodic noise analysis.
+In that CI run the SNDR deck took 919 s at the slow corner on one thread (eight runs sharing the machine), over the
+10 minute budget of the design review (DR5), the sign-off run's spec check took 1813 s and its planted fault 401 s, and the whole of .ci/run took 2231 s on
+8 cores, over the 30 minute aim. The design sessions run
+a faster ngspice build, on which an earlier version of the deck (reltol of 1e-4) took 451 s. The tt spectrum below is written by `make`
+(python/liaripple/plots.py) from the sndr record.
 
 ![Shaped code spectrum at tt](doc/plots/spectrum_tt.png)
 
