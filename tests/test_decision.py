@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from liaripple import decision
+from liaripple.records import RecordError
 
 VDD = 1.2
 EDGES = (1.0e-9, 6.0e-9)
@@ -45,10 +46,10 @@ def output_wave(first, second, delay_first, delay_second, ramp=40e-12):
 def record(rise_delay, fall_delay, q_rise=None, q_fall=None):
     return {
         "time": TIME,
-        "v(clk)": clock_wave(),
-        "v(q_rise)": output_wave(0, VDD, 0.3e-9, rise_delay) if q_rise is None else q_rise,
-        "v(q_fall)": output_wave(VDD, 0, 0.3e-9, fall_delay) if q_fall is None else q_fall,
-        "v(vdda)": np.full_like(TIME, VDD),
+        "clk": clock_wave(),
+        "q_rise": output_wave(0, VDD, 0.3e-9, rise_delay) if q_rise is None else q_rise,
+        "q_fall": output_wave(VDD, 0, 0.3e-9, fall_delay) if q_fall is None else q_fall,
+        "vdda": np.full_like(TIME, VDD),
     }
 
 
@@ -125,7 +126,7 @@ def test_output_that_returns_fails():
 
 def test_single_clock_edge_fails():
     columns = record(0.8e-9, 0.5e-9)
-    columns["v(clk)"] = np.where(TIME < 5e-9, columns["v(clk)"], 0)
+    columns["clk"] = np.where(TIME < 5e-9, columns["clk"], 0)
     with pytest.raises(decision.DecisionError, match="rising edges"):
         decision.worst_decision(columns)
 
@@ -148,18 +149,18 @@ def test_truncated_row_fails(tmp_path):
     write(tmp_path / decision.RECORD, record(0.8e-9, 0.5e-9))
     with open(tmp_path / decision.RECORD, "a") as handle:
         handle.write("1.1e-08 0.0\n")
-    with pytest.raises(decision.DecisionError, match="header"):
+    with pytest.raises(RecordError, match="fields"):
         decision.read_record(tmp_path / decision.RECORD)
 
 
 def test_missing_column_fails():
     columns = record(0.8e-9, 0.5e-9)
-    del columns["v(q_fall)"]
+    del columns["q_fall"]
     with pytest.raises(decision.DecisionError, match="no column"):
         decision.worst_decision(columns)
 
 
 def test_empty_file_fails(tmp_path):
     (tmp_path / decision.RECORD).write_text("")
-    with pytest.raises(decision.DecisionError, match="empty"):
+    with pytest.raises(RecordError, match="no data"):
         decision.read_record(tmp_path / decision.RECORD)

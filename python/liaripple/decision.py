@@ -7,15 +7,17 @@ import sys
 
 import numpy as np
 
+from liaripple.records import RecordError, crossings, read_wrdata
+
 RECORD = "decision.dat"
-CLOCK = "v(clk)"
-SUPPLY = "v(vdda)"
-OUTPUTS = {"rise": ("v(q_rise)", True), "fall": ("v(q_fall)", False)}
+CLOCK = "clk"
+SUPPLY = "vdda"
+OUTPUTS = {"rise": ("q_rise", True), "fall": ("q_fall", False)}
 MEASURED_EDGE = 2
 START_BAND = 0.1
 
 
-class DecisionError(Exception):
+class DecisionError(RecordError):
     pass
 
 
@@ -24,26 +26,11 @@ class DecisionError(Exception):
 # ------------------------------------------------------------------------------
 
 def read_record(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise DecisionError(f"cannot read {path}: {error}")
-    if not header or not rows:
-        raise DecisionError(f"{path} is empty")
-    if any(len(row) != len(header) for row in rows):
-        raise DecisionError(f"{path} has rows that do not match its header")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise DecisionError(f"{path} holds a value that is not a number")
-    if not np.all(np.isfinite(data)):
-        raise DecisionError(f"{path} holds a value that is not finite")
-    if len(data) < 3 or np.any(np.diff(data[:, 0]) <= 0):
+    """Columns of the testbench's wrdata file, with its scale as time."""
+    time, columns = read_wrdata(path)
+    if np.any(np.diff(time) <= 0):
         raise DecisionError(f"{path} has no increasing time axis")
-    return {name: data[:, index] for index, name in enumerate(header)}
+    return {"time": time, **columns}
 
 
 def column(record, name):
@@ -52,26 +39,10 @@ def column(record, name):
     return record[name]
 
 
-# ------------------------------------------------------------------------------
-# Crossings
-# ------------------------------------------------------------------------------
-
-def crossings(time, signal, level, rising):
-    """Interpolated times at which signal passes level in one direction."""
-    below = signal < level
-    if rising:
-        index = np.nonzero(below[:-1] & ~below[1:])[0]
-    else:
-        index = np.nonzero(~below[:-1] & below[1:])[0]
-    v0, v1 = signal[index], signal[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def decision_time(time, clock, output, vdd, rising, edge=MEASURED_EDGE):
     """Delay from the given rising clock edge to the output's 50% crossing."""
     half = vdd / 2
-    edges = crossings(time, clock, half, rising=True)
+    edges = crossings(time, clock, half, +1)
     if len(edges) < edge:
         raise DecisionError(f"the clock has {len(edges)} rising edges, {edge} are needed")
     start = edges[edge - 1]
@@ -85,7 +56,7 @@ def decision_time(time, clock, output, vdd, rising, edge=MEASURED_EDGE):
         raise DecisionError(f"q is {before:.3f} V at the measured edge, not within {limit:.3f} V of vdda")
 
     direction = "rise" if rising else "fall"
-    found = crossings(time, output, half, rising)
+    found = crossings(time, output, half, +1 if rising else -1)
     found = found[(found > start) & (found <= stop)]
     if len(found) == 0:
         raise DecisionError(f"q does not {direction} through {half:.3f} V after the measured edge")
@@ -125,7 +96,7 @@ def main():
         return 1
     try:
         worst, delays = worst_decision(read_record(os.path.join(folder, RECORD)))
-    except DecisionError as error:
+    except RecordError as error:
         print(f"decision: {error}", file=sys.stderr)
         return 1
     for polarity, delay in delays.items():
