@@ -20,7 +20,7 @@ ven      en       0  {vdd}
 * ------------------------------------------------------------------------------
 
 xinput   rail  vg  vb  en  vdda  0  ripple_input
-xgm      vg  vb  ictl  vdda  0  transconductor
+xgm      vg  vb  isum  vcas  ictl  vdda  0  transconductor
 xwg      vg  0  cparasitic  c=5f
 xwb      vb  0  cparasitic  c=5f
 
@@ -30,7 +30,7 @@ vref     iref_src  0  {vdd}
 iref     iref_src  iref  10u
 rref     iref_src  iref  10meg
 vhold    hold  0  0
-xbias    iref  ictl  ifloor  vdda  0  bias_tree
+xbias    iref  isum  vcas  ifloor  vdda  0  bias_tree
 xring    ictl  ifloor  hold  p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15  vdda  0  ring
 xwc      ictl  0  cparasitic  c=5f
 

@@ -11,13 +11,13 @@
 * ------------------------------------------------------------------------------
 
 xinput  rail  vg  vb  en  vdda  vssa  ripple_input
-xgm     vg  vb  ictl  vdda  vssa  transconductor
+xgm     vg  vb  isum  vcas  ictl  vdda  vssa  transconductor
 
 * ------------------------------------------------------------------------------
 * Bias and ring
 * ------------------------------------------------------------------------------
 
-xbias   iref  ictl  ifloor  vdda  vssa  bias_tree
+xbias   iref  isum  vcas  ifloor  vdda  vssa  bias_tree
 xring   ictl  ifloor  en
 +       p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 +       vdda  vssa  ring
@@ -38,6 +38,8 @@ xbank   p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15  clk
 * inside the ring, and the sampler bank loads its clock and outputs.
 xwvg    vg      vssa  cparasitic  c=5f
 xwvb    vb      vssa  cparasitic  c=5f
+xwsum   isum    vssa  cparasitic  c=10f
+xwcas   vcas    vssa  cparasitic  c=5f
 xwctl   ictl    vssa  cparasitic  c=10f
 xwfl    ifloor  vssa  cparasitic  c=10f
 xwen    en      vssa  cparasitic  c=5f

@@ -1,26 +1,45 @@
 * ==============================================================================
-* transconductor.spice : degenerated PMOS pair with dummy subtraction
+* transconductor.spice : degenerated PMOS pair into a held summing node
 * ==============================================================================
 
-.subckt transconductor vg vb ictl vdda vssa
+.subckt transconductor vg vb isum vcas ictl vdda vssa
 
-* main and dummy
-* gm*Rs is about 2.2 (230 uA at tt). The main current's own k2/k1 stays near
-* -0.12 per volt, so the width is not raised, which would load vg and ictl.
-xPM ictl vg sm vdda sg13_lv_pmos w=128u l=0.5u ng=32  $ 4x the current at the same Vsg, half the drain of l=1u
-xPD nd   vb sd vdda sg13_lv_pmos w=128u l=0.5u ng=32
-xRM vdda sm vssa rppd w=4u l=23.08u b=0               $ 1.5 kOhm, 0.10 counts/mV at tt
-xRD vdda sd vssa rppd w=4u l=23.08u b=0
+* ------------------------------------------------------------------------------
+* Main and dummy
+* ------------------------------------------------------------------------------
 
-* subtraction mirror, degenerated for noise
-* The mirror's drain is the largest capacitance on ictl, so it is kept to 40 um
-* of width (80 um at l=4u put 130 fF there).
-xND nd   nd rd vssa sg13_lv_nmos w=40u l=2u ng=8      $ 80 um2, 5.7 uA/um
-xNM ictl nd rm vssa sg13_lv_nmos w=40u l=2u ng=8
+* About 0.37 V across each degeneration resistor at tt, so gm*Rs is near 5 and
+* the gain follows rppd. 96 um by 0.5 um keeps the gate at 1/30 of C_in.
+xPM isum vg sm vdda sg13_lv_pmos w=96u l=0.5u ng=24     $ 140 uA at tt, gm/ID near 13
+xPD nd   vb sd vdda sg13_lv_pmos w=96u l=0.5u ng=24     $ matched to xPM
+xRM vdda sm vssa rppd w=1u l=10.2u b=0                  $ 2.65 kOhm, 0.075 counts/mV at tt
+xRD vdda sd vssa rppd w=1u l=10.2u b=0
 
-* Only 64 mV of degeneration, so xNM keeps its saturation margin at fast
-* (ictl near 0.36 V). With 0.1 V the output offset reached 29 uA at fast and
-* the ring 15.8 steps a clock.
-xRN rd vssa vssa rppd w=8u l=8.5u b=0                 $ 276 Ohm
-xRO rm vssa vssa rppd w=8u l=8.5u b=0
+* ------------------------------------------------------------------------------
+* Subtraction mirror
+* ------------------------------------------------------------------------------
+
+* Weak inversion and heavy degeneration, so that nd stays near 0.55 V at every
+* corner. The threshold falls at fast while the current and the drop across
+* the resistors rise, and the two cancel. gm*R is near 4, which keeps the
+* mirror's noise below that of the main pair.
+xND nd   nd rd vssa sg13_lv_nmos w=128u l=1u ng=32      $ 1.1 uA/um at tt
+xNM isum nd rm vssa sg13_lv_nmos w=128u l=1u ng=32      $ matched to xND
+xRN rd vssa vssa rppd w=1u l=6.4u b=0                   $ 1.66 kOhm
+xRO rm vssa vssa rppd w=1u l=6.4u b=0
+
+* ------------------------------------------------------------------------------
+* Summing node
+* ------------------------------------------------------------------------------
+
+* The common-gate device holds isum at vcas plus its own Vsg, and the replica
+* diode sets vcas one Vsg below nd at the same current density, so isum sits
+* at nd. Main and dummy, mirror input and output, then see equal drains at
+* every corner and the output offset stays below 2% of the centre current.
+* The replica's current (1.5 uA from the bias tree) leaves nd, so the mirror
+* subtracts that much less and it joins the centre current. Both bodies are
+* tied to their sources to keep the body effect out of the match.
+xPC ictl vcas isum isum sg13_lv_pmos w=48u l=0.26u ng=12  $ 17.5 uA, 0.36 uA/um, weak inversion
+xPV vcas vcas nd   nd   sg13_lv_pmos w=4u  l=0.26u ng=1   $ one finger of xPC at 1.5 uA
+
 .ends transconductor

@@ -8,41 +8,83 @@ import sys
 import numpy as np
 
 from liaripple.records import RecordError, crossings, read_wrdata, run_folder
+from liaripple.runlog import check_run
+
+RECORD = "tuning.txt"
 
 T_CLK = 5e-9
 PHASES = 16
 
-# input points of the deck, in mV of vg - vb, and their record names
-FULL_SCALE_MV = (-40, -20, 0, 20, 40)
-OVERLOAD_MV = 300
+# rail offsets of the staircase in mV: the curvature fit, the range, overload
+FIT_MV = (-40, -20, 0, 20, 40)
+RANGE_MV = (-80, -40, -20, 0, 20, 40, 80)
+OVERLOAD_SLOW_MV = 300
+OVERLOAD_FAST_MV = -300
+LEVELS_MV = tuple(sorted(set(RANGE_MV) | {OVERLOAD_SLOW_MV, OVERLOAD_FAST_MV}))
 
-# The first 40% of each record holds the start kick and the settling of ictl,
-# so the period is read from the rest. A record with fewer rising edges than
-# this, or with less swing than this share of vdda, has not oscillated.
+# The first 40% of each level holds the step's settling, so the period is
+# read from the rest. A level with fewer rising edges than this, or with less
+# swing than this share of vdda, has not oscillated.
 SETTLE_SHARE = 0.4
-MIN_EDGES = 4
+MIN_EDGES = 3
 MIN_SWING_SHARE = 0.8
 
+# a rail level is flat where it moves by less than this between samples
+FLAT_VOLTS = 1e-5
+LEVEL_TOLERANCE_MV = 0.5
+
 BLOCKS = (("bias_tree", "i(vmb)"), ("transconductor", "i(vmg)"), ("ring", "i(vmr)"))
-
-
-def record_name(millivolts):
-    if millivolts == 0:
-        return "tuning_0.txt"
-    return f"tuning_{'m' if millivolts < 0 else 'p'}{abs(millivolts)}.txt"
+COLUMNS = ("p0", "vdda", "vg", "vb", "rail_src")
 
 
 # ------------------------------------------------------------------------------
-# One point
+# Levels of the staircase
 # ------------------------------------------------------------------------------
 
-def oscillation(t, x, supply):
-    """Frequency of x over the settled part of the record, and the window that
-    it was read over. Raises RecordError where x does not oscillate."""
-    begin = t[0] + SETTLE_SHARE * (t[-1] - t[0])
-    keep = t >= begin
+def levels(t, rail):
+    """Spans (start, end) of every flat level of the rail source, keyed by its
+    offset from the first level in whole mV."""
+    flat = np.abs(np.diff(rail)) < FLAT_VOLTS
+    spans = []
+    start = None
+    for index, quiet in enumerate(flat):
+        if quiet and start is None:
+            start = index
+        elif not quiet and start is not None:
+            spans.append((start, index))
+            start = None
+    if start is not None:
+        spans.append((start, len(rail) - 1))
+    spans = [(a, b) for a, b in spans if t[b] - t[a] > 10e-9]
+    if not spans:
+        raise RecordError("the rail source has no flat level")
+    base = rail[spans[0][0]]
+    found = {}
+    for a, b in spans:
+        offset = (rail[a] - base) * 1e3
+        nominal = int(round(offset))
+        if abs(offset - nominal) > LEVEL_TOLERANCE_MV:
+            raise RecordError(f"rail level {offset:.3f} mV is not a whole mV")
+        if nominal in found:
+            raise RecordError(f"rail level {nominal} mV stands twice")
+        found[nominal] = (t[a], t[b])
+    missing = [mv for mv in LEVELS_MV if mv not in found]
+    if missing:
+        raise RecordError(f"no rail level at {missing} mV")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# One level
+# ------------------------------------------------------------------------------
+
+def oscillation(t, x, supply, span):
+    """Frequency of x over the settled part of a span, and that window.
+    Raises RecordError where x does not oscillate."""
+    begin = span[0] + SETTLE_SHARE * (span[1] - span[0])
+    keep = (t >= begin) & (t <= span[1])
     if np.count_nonzero(keep) < 2:
-        raise RecordError("the record has no settled part")
+        raise RecordError("the level has no settled part")
     window = x[keep]
     swing = window.max() - window.min()
     if swing < MIN_SWING_SHARE * supply:
@@ -55,27 +97,34 @@ def oscillation(t, x, supply):
     return 1.0 / period, (edges[0], edges[-1])
 
 
-def mean_current(t, current, window):
+def mean_over(t, y, window):
     keep = (t >= window[0]) & (t <= window[1])
     span = t[keep][-1] - t[keep][0]
-    return np.trapezoid(current[keep], t[keep]) / span
+    if span <= 0:
+        raise RecordError("an averaging window is empty")
+    return np.trapezoid(y[keep], t[keep]) / span
 
 
-def point(path):
+def points(path):
+    """Frequency, gate input and block currents at every level of the record."""
     t, columns = read_wrdata(path)
-    for name in ("p0", "vdda"):
+    for name in COLUMNS:
         if name not in columns:
             raise RecordError(f"{path} lacks {name}")
     supply = float(np.median(columns["vdda"]))
     if supply <= 0:
         raise RecordError(f"{path}: vdda is not positive")
-    try:
-        frequency, window = oscillation(t, columns["p0"], supply)
-    except RecordError as error:
-        raise RecordError(f"{path}: {error}") from None
-    currents = {block: mean_current(t, columns[name], window)
-                for block, name in BLOCKS if name in columns}
-    return frequency, currents
+    result = {}
+    for mv, span in levels(t, columns["rail_src"]).items():
+        try:
+            frequency, window = oscillation(t, columns["p0"], supply, span)
+        except RecordError as error:
+            raise RecordError(f"{path}: level {mv:+d} mV: {error}") from None
+        gate = mean_over(t, columns["vg"] - columns["vb"], window)
+        currents = {block: mean_over(t, columns[name], window)
+                    for block, name in BLOCKS if name in columns}
+        result[mv] = (frequency, gate, currents)
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -95,49 +144,52 @@ def fit_cubic(volts, frequencies):
     return np.polynomial.polynomial.polyfit(volts, frequencies, 3)
 
 
-def figures(full_scale, overload):
-    """full_scale maps mV to frequency in Hz, overload is a frequency in Hz."""
-    missing = [mv for mv in FULL_SCALE_MV if mv not in full_scale]
+def figures(measured):
+    """measured maps rail mV to (frequency in Hz, gate input in V)."""
+    missing = [mv for mv in LEVELS_MV if mv not in measured]
     if missing:
-        raise RecordError(f"no full-scale point at {missing} mV")
-    volts = [mv * 1e-3 for mv in FULL_SCALE_MV]
-    frequencies = [full_scale[mv] for mv in FULL_SCALE_MV]
+        raise RecordError(f"no point at {missing} mV")
+    volts = [measured[mv][1] for mv in FIT_MV]
+    frequencies = [measured[mv][0] for mv in FIT_MV]
     f0, k1, k2, k3 = fit_cubic(volts, frequencies)
     if k1 == 0:
         raise RecordError("the tuning curve is flat")
-    advance = [steps(f) for f in frequencies]
+    advance = [steps(measured[mv][0]) for mv in RANGE_MV]
+    centre = steps(f0)
+    gain = PHASES * T_CLK * abs(k1) * 1e-3
     return {
         "steps_min": min(advance),
         "steps_max": max(advance),
+        "centre_steps": centre,
+        "gain_counts_per_mv": gain,
+        "gain_over_centre_per_mv": gain / centre,
         "f0_mhz": f0 / 1e6,
         "k1_ghz_per_v": abs(k1) / 1e9,
         "k2_over_k1": k2 / k1,
         "k3_over_k1": k3 / k1,
-        "overload_steps": steps(overload),
+        "steps_m80": steps(measured[-80][0]),
+        "steps_p80": steps(measured[80][0]),
+        "overload_slow_steps": steps(measured[OVERLOAD_SLOW_MV][0]),
+        "overload_fast_steps": steps(measured[OVERLOAD_FAST_MV][0]),
     }
 
 
 def main(environ=os.environ):
     try:
         folder = run_folder(environ)
-        full_scale = {}
-        centre_currents = {}
-        for mv in FULL_SCALE_MV:
-            frequency, currents = point(folder / record_name(mv))
-            full_scale[mv] = frequency
-            if mv == 0:
-                centre_currents = currents
-        overload, _ = point(folder / record_name(OVERLOAD_MV))
-        values = figures(full_scale, overload)
+        check_run(folder)
+        measured = points(folder / RECORD)
+        values = figures({mv: point[:2] for mv, point in measured.items()})
     except RecordError as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1
-    for mv in FULL_SCALE_MV:
-        print(f"tuning: {mv:+d} mV: {full_scale[mv] / 1e6:.3f} MHz", file=sys.stderr)
-    print(f"tuning: {OVERLOAD_MV:+d} mV: {overload / 1e6:.3f} MHz", file=sys.stderr)
+    for mv in LEVELS_MV:
+        frequency, gate, _ = measured[mv]
+        print(f"tuning: rail {mv:+d} mV, gate {gate * 1e3:+.2f} mV: {frequency / 1e6:.3f} MHz,"
+              f" {steps(frequency):.3f} steps", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    for block, current in centre_currents.items():
+    for block, current in measured[0][2].items():
         print(f"{block}_ua = {current * 1e6:.4g}")
     return 0
 
