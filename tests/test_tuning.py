@@ -36,16 +36,11 @@ def frequency_at(mv, k1):
 
 def write_run(folder, k1=K1, schedule=SCHEDULE, swing=1.0, override=None, log=True):
     override = override or {}
-    total = sum(dwell for _, dwell in schedule) * 1e-9
-    t = np.arange(0, total, STEP)
-    rail = np.empty_like(t)
-    frequency = np.empty_like(t)
-    start = 0.0
-    for mv, dwell in schedule:
-        here = (t >= start - STEP / 2) & (t < start + dwell * 1e-9 - STEP / 2)
-        rail[here] = VRAIL + mv * 1e-3
-        frequency[here] = override.get(mv, frequency_at(mv, k1))
-        start += dwell * 1e-9
+    ends = np.cumsum([dwell for _, dwell in schedule]) * 1e-9
+    t = np.arange(0, ends[-1], STEP)
+    index = np.minimum(np.searchsorted(ends, t + STEP / 2), len(schedule) - 1)
+    rail = np.array([VRAIL + mv * 1e-3 for mv, _ in schedule])[index]
+    frequency = np.array([override.get(mv, frequency_at(mv, k1)) for mv, _ in schedule])[index]
     phase = 2 * np.pi * np.cumsum(frequency) * STEP
     p0 = VDD * (0.5 + 0.5 * swing * np.tanh(8 * np.sin(phase + 0.3)))
     vb = np.full_like(t, 0.3)
