@@ -45,7 +45,13 @@ xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=0.26u
 * its gm charges the slaves' gates within a nanosecond. A master at a quarter
 * of that current lagged by 5 to 15 ns, and because its gm follows the signal
 * the lag turned into HD2 of -30 dBc at the test tone.
-xMC ictl   ictl   vssa vssa sg13_lv_nmos w=4u   l=0.26u  $ 4 uA/um, ictl near 0.41 V for the subtraction mirror
+xMC ictl   ictl   smc  vssa sg13_lv_nmos w=4u   l=0.26u  $ 4 uA/um at the centre current
+
+* The master alone is degenerated, so the slaves' current grows a little
+* faster than ictl. That expansion offsets the ring's own compression (a fixed
+* part of about 1.2 ns in every period) within 0.2 per volt of k2/k1 at every
+* corner, and it needs no term of the transconductor to balance it.
+xRMC smc  vssa   vssa rppd w=4u l=2.3u b=0               $ 150 Ohm, 3 mV at the centre current
 xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=0.26u  $ same density as the control master at 1.1 uA
 
 * PMOS copy of the total starving current
