@@ -13,17 +13,20 @@ from liaripple import sndr
 CLOCK_HZ = 200e6
 
 
-def spectrum(record_path, out_path, title=None):
+def spectrum(record_path, out_path, title=None, rail_tone_mv=None):
+    """Shaped code spectrum, gain from the rail tone of the record's run folder unless given."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    if rail_tone_mv is None:
+        rail_tone_mv = sndr.read_rail_tone(pathlib.Path(record_path).parent)
     record = sndr.read_record(record_path)
     first = sndr.select_window(record)
     window = slice(first, first + sndr.LENGTH)
     absolute = sndr.unwrap(record["phase"][window], record["code"][window])
     shaped = sndr.shaped_spectrum(absolute)
-    figures = sndr.figures_of(shaped)
+    figures = sndr.figures_of(shaped, rail_tone_mv)
 
     half = sndr.LENGTH // 2
     power = np.abs(shaped[1:half + 1]) ** 2

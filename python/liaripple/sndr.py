@@ -2,8 +2,10 @@
 # sndr.py : in-band SNDR and gain from the logic's phase record
 # ==============================================================================
 
+import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -11,8 +13,10 @@ import numpy as np
 from liaripple.records import RecordError
 from liaripple.runlog import check_run
 
-RECORD = "phase.txt"
-FIELDS = 5
+RECORD    = "phase.txt"
+RAIL_TONE = "rail_tone.txt"
+RUN_LOG   = "run.log"
+COLUMNS   = ("time", "word", "phase", "code", "valid", "rejected")
 
 CLOCK_PS      = 5000
 CLOCK_SLACK   = 100
@@ -22,7 +26,6 @@ TONE_BIN      = 3
 HARMONICS     = 5
 NOISE_BINS    = (1, 2, 4, 5, 6)
 HD2_BIN       = 6
-RAIL_TONE_MV  = 30.0
 STEPS         = 16
 PHASE_MODULUS = 1 << 16
 
@@ -36,7 +39,7 @@ class SndrError(Exception):
 # ------------------------------------------------------------------------------
 
 def read_record(path):
-    """Columns of phase.txt: time in ps, sampler word, phase, code, valid."""
+    """Columns of phase.txt: time in ps, sampler word, phase, code, valid, rejected."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -47,13 +50,15 @@ def read_record(path):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != FIELDS:
-            raise SndrError(f"{path}:{number}: {len(fields)} fields, {FIELDS} expected")
+        if len(fields) != len(COLUMNS):
+            raise SndrError(f"{path}:{number}: {len(fields)} fields, {len(COLUMNS)} expected")
         try:
-            row = [int(fields[0]), int(fields[1], 16), int(fields[2]), int(fields[3]), int(fields[4])]
+            row = [int(fields[0]), int(fields[1], 16)] + [int(field) for field in fields[2:]]
         except ValueError:
             raise SndrError(f"{path}:{number}: not a number in '{line.strip()}'")
-        if not 0 <= row[1] < 1 << STEPS or not 0 <= row[2] < PHASE_MODULUS or not 0 <= row[3] < STEPS:
+        word, phase, code, valid, rejected = row[1:]
+        if (not 0 <= word < 1 << STEPS or not 0 <= phase < PHASE_MODULUS or not 0 <= code < STEPS
+                or valid not in (0, 1) or rejected not in (0, 1)):
             raise SndrError(f"{path}:{number}: value out of range in '{line.strip()}'")
         rows.append(row)
     if not rows:
@@ -61,7 +66,7 @@ def read_record(path):
     data = np.array(rows, dtype=np.int64)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise SndrError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(("time", "word", "phase", "code", "valid"))}
+    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
 def select_window(record, start_ps=START_PS, length=LENGTH):
@@ -80,7 +85,13 @@ def select_window(record, start_ps=START_PS, length=LENGTH):
         raise SndrError(f"records at {time[where] / 1000:g} and {time[where + 1] / 1000:g} ns "
                         f"are not consecutive clocks")
     if np.any(record["valid"][window] != 1):
-        raise SndrError("the record holds a clock that is not valid")
+        where = first + int(np.argmax(record["valid"][window] != 1))
+        raise SndrError(f"the record at {time[where] / 1000:g} ns is not valid")
+    # A ring never advances by a whole turn or none in range, so code 0 is a
+    # stopped ring or a logic fault.
+    if np.any(record["code"][window] == 0):
+        where = first + int(np.argmax(record["code"][window] == 0))
+        raise SndrError(f"code 0 at {time[where] / 1000:g} ns in the record")
     return first
 
 
@@ -127,7 +138,7 @@ def shaped_spectrum(absolute):
     return np.fft.fft(residual - np.roll(residual, 1))
 
 
-def figures_of(spectrum):
+def figures_of(spectrum, rail_tone_mv):
     power = np.abs(spectrum) ** 2
     signal = power[TONE_BIN]
     noise = power[list(NOISE_BINS)].sum()
@@ -140,24 +151,62 @@ def figures_of(spectrum):
         "sndr_db": 10 * np.log10(signal / noise),
         "hd2_dbc": 10 * np.log10(power[HD2_BIN] / signal) if power[HD2_BIN] > 0 else -np.inf,
         "tone_counts": amplitude,
-        "gain_counts_per_mv": amplitude / RAIL_TONE_MV,
+        "gain_counts_per_mv": amplitude / rail_tone_mv,
     }
+
+
+# ------------------------------------------------------------------------------
+# Rail tone
+# ------------------------------------------------------------------------------
+
+TONE_LINE = re.compile(r"^rail_tone_mv = (\S+)\s*$", re.M)
+
+
+def tone_in(text, where):
+    found = TONE_LINE.findall(text)
+    if len(found) != 1:
+        raise SndrError(f"{where} holds {len(found)} lines of rail_tone_mv, 1 expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SndrError(f"{where}: rail_tone_mv is not a number ('{found[0]}')")
+    if not math.isfinite(value) or value <= 0:
+        raise SndrError(f"{where}: rail_tone_mv of {found[0]} is not a tone")
+    return value
+
+
+def read_rail_tone(folder):
+    """Tone amplitude at the rail pin in mV, as the deck wrote and printed it."""
+    values = []
+    for name in (RAIL_TONE, RUN_LOG):
+        path = pathlib.Path(folder) / name
+        if not path.is_file():
+            raise SndrError(f"{path} is missing")
+        values.append(tone_in(path.read_text(errors="replace"), path))
+    written, printed = values
+    if not math.isclose(written, printed, rel_tol=1e-9):
+        raise SndrError(f"rail_tone_mv of {written:g} in {RAIL_TONE} differs from {printed:g} in {RUN_LOG}")
+    return written
 
 
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
 
-def measure(path):
+def measure(path, rail_tone_mv):
     record = read_record(path)
     first = select_window(record)
     check_toggles(record["word"][:first])
     window = slice(first, first + LENGTH)
     absolute = unwrap(record["phase"][window], record["code"][window])
-    figures = figures_of(shaped_spectrum(absolute))
+    figures = figures_of(shaped_spectrum(absolute), rail_tone_mv)
     figures["mean_steps"] = float(np.mean(record["code"][window]))
     figures["record_start_ns"] = record["time"][first] / 1000
+    figures["rejected_words"] = int(np.count_nonzero(record["rejected"][window]))
     return figures
+
+
+PRINTED = ("sndr_db", "gain_counts_per_mv", "hd2_dbc", "mean_steps", "record_start_ns", "rejected_words")
 
 
 def main():
@@ -165,12 +214,13 @@ def main():
     try:
         if not folder:
             raise SndrError("SIGNOFF_DIR is not set")
-        figures = measure(pathlib.Path(folder) / RECORD)
-        check_run(pathlib.Path(folder))
+        folder = pathlib.Path(folder)
+        check_run(folder)
+        figures = measure(folder / RECORD, read_rail_tone(folder))
     except (SndrError, RecordError) as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1
-    for name in ("sndr_db", "gain_counts_per_mv", "hd2_dbc", "mean_steps", "record_start_ns"):
+    for name in PRINTED:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 
