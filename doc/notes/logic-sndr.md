@@ -45,3 +45,22 @@ The mean and the lowest tenth agree with the budget of the architecture, section
 ## 4 Tests
 
 The tests (tests/test_sndr.py) use unquantised records with a known answer and the committed records of the generator. One test runs the sndr deck's own parameter lines and control block, taken from the deck, on a resistive rail that passes 90% of a 30 mV source tone, and checks that the printed rail_tone_mv is 27.0 mV within 0.1% and that the measurement reads back the same value. The added error of the known-answer test is a cosine at bin 4 less a cosine at bin 5. It is orthogonal to the line and to every fitted tone, so it passes the fit untouched and the SNDR is known in closed form to 1e-9 dB. Changed copies of the measurement, each with one slip, were run against the tests, and every slip was caught. The slips were the code amplitude without its factor 2, the rail tone taken as 60 mV, the line added instead of subtracted, the mean subtracted instead of the line, the line fitted without the tone, the linear instead of the circular difference, bin 6 left out of the noise, and the toggle and gap checks removed. Two slips in copies of the deck's tone measurement were caught as well, the amplitude without its factor 2 and the tone taken at the source instead of the rail pin.
+
+## 5 Result on the schematic
+
+The sndr bench was run at tt after the logic's pipeline, the rejected column and the deck's rail tone measurement landed, with `signoff sim signoff/liaripple.toml sndr --corner tt --samples 0 --out build/sndr_tt`. The figures are from the schematic and are listed below.
+
+| Figure | tt |
+|---|---|
+| sndr_db | 47.67 dB |
+| gain_counts_per_mv | 0.09995 counts/mV |
+| hd2_dbc | -48.84 dBc |
+| power_mw | 0.955 mW |
+| rail_tone_mv | 30.0 mV |
+| rejected_words | 0 |
+| mean_steps | 8.59 |
+| record_start_ns | 202.54 ns |
+
+The SNDR, gain and power equal those of the run before these changes (47.7 dB, 0.0999 counts/mV, 0.955 mW), as expected, because the record holds the same samples and the measured tone at the rail pin is 30.0 mV. The run took 2355 s of wall time on one thread with the design build of ngspice, while other simulations kept the machine's load near 10 on its 8 cores, so the figure says little about the deck's own speed.
+
+The deck's two changes that could cost time, d_cosim's delay of 10 ps and the saved rail node, were checked by running the first 300 ns of that run's deck directly in ngspice with and without them. Both took 17970 time points and wrote the same record, and their CPU times (404 s and 380 s, both runs sharing the loaded machine) differ by less than the spread of such a machine.
