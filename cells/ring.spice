@@ -85,21 +85,4 @@ xEN enb en   vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 xKL p0  enb  vssa vssa sg13_lv_nmos w=0.5u  l=0.13u    $ overrides a starved pull-up of 26 uA
 xKH p8  en   vdda vdda sg13_lv_pmos w=1u    l=0.13u
 
-* wire loads
-xW0  p0  vssa cparasitic c=2f
-xW1  p1  vssa cparasitic c=2f
-xW2  p2  vssa cparasitic c=2f
-xW3  p3  vssa cparasitic c=2f
-xW4  p4  vssa cparasitic c=2f
-xW5  p5  vssa cparasitic c=2f
-xW6  p6  vssa cparasitic c=2f
-xW7  p7  vssa cparasitic c=2f
-xW8  p8  vssa cparasitic c=2f
-xW9  p9  vssa cparasitic c=2f
-xW10 p10 vssa cparasitic c=2f
-xW11 p11 vssa cparasitic c=2f
-xW12 p12 vssa cparasitic c=2f
-xW13 p13 vssa cparasitic c=2f
-xW14 p14 vssa cparasitic c=2f
-xW15 p15 vssa cparasitic c=2f
 .ends ring
