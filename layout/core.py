@@ -52,6 +52,7 @@ LANE_PITCH = 0.50
 MARGIN     = 0.45     # device to first lane, last lane to ring
 RING       = 0.50     # tap ring width
 DEVICE_GAP = 0.60
+INSET      = 0.80     # ring to the first and last device
 
 
 def snap(value):
@@ -69,17 +70,26 @@ def centred(cell, layer, x, y, width, height=None):
     box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-def via(cell, level, x, y):
+def via(cell, level, x, y, upper="v"):
     """Via of the given level (1: Metal1-Metal2, 2: Metal2-Metal3, 3:
-    Metal3-Metal4) with its landing pads."""
+    Metal3-Metal4) with its landing pads. Metal2 runs horizontally and
+    Metal3 vertically, so each pad is long along its wire, which keeps
+    neighbouring lanes at full spacing."""
     cut = {1: VIA1, 2: VIA2, 3: VIA3}[level]
     centred(cell, cut, x, y, VIA)
-    lower, upper = {1: (METAL1, METAL2), 2: (METAL2, METAL3), 3: (METAL3, METAL4)}[level]
-    if lower == METAL1:
+    along, across = VIA + 0.10, WIRE
+    if level == 1:
         centred(cell, METAL1, x, y, *PAD1)
+        centred(cell, METAL2, x, y, along, across)
+    elif level == 2:
+        centred(cell, METAL2, x, y, along, across)
+        centred(cell, METAL3, x, y, across, along)
     else:
-        centred(cell, lower, x, y, 0.30)
-    centred(cell, upper, x, y, 0.30)
+        centred(cell, METAL3, x, y, across, along)
+        if upper == "v":
+            centred(cell, METAL4, x, y, across, along)
+        else:
+            centred(cell, METAL4, x, y, along, across)
 
 
 def hwire(cell, layer, x0, x1, y, width=WIRE):
@@ -208,9 +218,9 @@ class Block:
         nplace = self._place_row(nrow, DEVICE_GAP)
         pplace = self._place_row(prow, DEVICE_GAP)
         inner = max(p[-1][1] + p[-1][0].right for p in (nplace, pplace) if p)
-        self.width = width or snap(inner + 2 * (RING + 0.5))
+        self.width = width or snap(inner + 2 * (RING + INSET))
         self.columns = {net: (x if x >= 0 else self.width + x) for net, x in columns.items()}
-        x_start = RING + 0.5
+        x_start = RING + INSET
         w = self.width
         for net, value in list(spans.items()):
             if value == "sides":
@@ -479,8 +489,11 @@ class Wires:
             else:
                 hwire(self.cell, layer, x0, x1, y0)
         for point, levels in zip(points[1:-1], vias):
-            for level in ([levels] if isinstance(levels, int) else levels or []):
-                via(self.cell, level, *point)
+            for level in ([levels] if isinstance(levels, (int, tuple)) else levels or []):
+                if isinstance(level, tuple):
+                    via(self.cell, level[0], *point, upper=level[1])
+                else:
+                    via(self.cell, level, *point)
         self.length[net] = sum(abs(x1 - x0) + abs(y1 - y0)
                                for (x0, y0), (x1, y1) in zip(points, points[1:]))
 
@@ -540,48 +553,62 @@ def ring():
     wires.path("p15", [(XA, top_face), (XA, y1), (XAB, y1), (XAB, bottom_face)],
                [METAL3, METAL2, METAL3], [2, 2])
     wires.path("p7", [(XAB, top_face), (XAB, y2), (XA, y2), (XA, y3), (XA, bottom_face)],
-               [METAL3, METAL4, METAL4, METAL3], [3, None, 3])
+               [METAL3, METAL4, METAL4, METAL3], [(3, "h"), None, 3])
 
     lengths = {round(v, 3) for v in wires.length.values()}
     if len(wires.length) != 16 or len(lengths) != 1:
         raise RuntimeError(f"stage-to-stage wires differ: {wires.length}")
 
-    # bias block below the buses' left end
-    kick_x = snap(BUS_X0 - BUS_PITCH * (len(BUSES) - 1) - 1.0 - kick.width)
-    kick_y = snap(-2.0 - kick.height)
-    top.add(gdstk.Reference(kick.cell, (kick_x, kick_y)))
+    # bias block left of the buses
     bus_x = {net: BUS_X0 - BUS_PITCH * k for k, net in enumerate(BUSES)}
-    taps = {net: [] for net in BUSES}
-
-    def exit_lane(channel, net, bus):
-        y, _, x1 = kick.lanes[(channel, net)]
-        y += kick_y
-        hwire(top, METAL2, kick_x + kick.width, bus_x[bus], y)
-        taps[bus].append(y)
-
-    exit_lane("nsd", "vssa", "vssa")
-    exit_lane("psd", "vdda", "vdda")
-    exit_lane("ng", "ictl", "ictl")
-    exit_lane("ng", "ifloor", "ifloor")
-    exit_lane("pg", "vp", "vp")
-    exit_lane("nsd", "p0", "p0")
-    exit_lane("psd", "p8", "p8")
-
-    # row lanes out to the buses
-    for channel, net, bus in (("nsd", "vssa", "vssa"), ("psd", "vdda", "vdda"), ("ng", "vnc", "ictl"),
-                              ("ng", "vnf", "ifloor"), ("pg", "vp", "vp")):
+    kick_x = snap(min(bus_x.values()) - 1.0 - kick.width)
+    exits = [("nsd", "vssa", "vssa"), ("psd", "vdda", "vdda"), ("ng", "ictl", "ictl"),
+             ("ng", "ifloor", "ifloor"), ("pg", "vp", "vp"), ("nsd", "p0", "p0"), ("psd", "p8", "p8"),
+             ("pg", "en", None)]
+    rows = [("nsd", "vssa", "vssa"), ("psd", "vdda", "vdda"), ("ng", "vnc", "ictl"),
+            ("ng", "vnf", "ifloor"), ("pg", "vp", "vp")]
+    fixed = []
+    for channel, net, bus in rows:
         y = unit.lane(channel, net)
         for yy in (y, 2 * h + GAP - y):
-            hwire(top, METAL2, bus_x[bus], 0.0, yy)
-            taps[bus].append(yy)
-
-    # start kick onto p0 and p8 from the wires of S1's outputs
+            fixed.append((bus, yy, bus_x[bus], 0.0))
     for net, which in (("p0", "o"), ("p8", "ob")):
         x, _, _ = pin(0, which)
-        y = bottom_face + BRANCHES[net]
-        hwire(top, METAL2, bus_x[net], x, y)
-        via(top, 2, x, y)
-        taps[net].append(y)
+        fixed.append((net, bottom_face + BRANCHES[net], bus_x[net], x))
+
+    def exit_wires(y0):
+        wires = []
+        for channel, net, bus in exits:
+            y = kick.lane(channel, net) + y0
+            end = bus_x[bus] if bus else kick_x + kick.width + 0.6
+            wires.append((bus or net, y, kick_x + kick.width, end))
+        return wires
+
+    def clear(y0):
+        for net, y, x0, x1 in exit_wires(y0):
+            for other, yy, xx0, xx1 in fixed:
+                if other != net and abs(y - yy) < 0.55 and min(x1, xx1) > max(x0, xx0) - 0.5:
+                    return False
+        return True
+
+    # The block is centred on the channel and moved until none of its exits
+    # meets a row lane on its way to the buses.
+    centre = snap(bottom_face + GAP / 2 - kick.height / 2)
+    for step in range(400):
+        kick_y = snap(centre + (step // 2) * GRID * (1 if step % 2 else -1) * 2)
+        if clear(kick_y):
+            break
+    else:
+        raise RuntimeError("no place for the bias block")
+    top.add(gdstk.Reference(kick.cell, (kick_x, kick_y)))
+    taps = {net: [] for net in BUSES}
+    for net, y, x0, x1 in exit_wires(kick_y) + fixed:
+        hwire(top, METAL2, x0, x1, y)
+        if net in taps:
+            taps[net].append(y)
+    for net, which in (("p0", "o"), ("p8", "ob")):
+        x, _, _ = pin(0, which)
+        via(top, 2, x, bottom_face + BRANCHES[net])
 
     for net, ys in taps.items():
         x = bus_x[net]
@@ -589,10 +616,8 @@ def ring():
         for y in ys:
             via(top, 2, x, y)
 
-    # en leaves on its own lane
     y_en = kick.lane("pg", "en") + kick_y
     x_en = kick_x + kick.width
-    hwire(top, METAL2, x_en, x_en + 0.6, y_en)
 
     # ports
     for net in ("vssa", "vdda", "ictl", "ifloor"):
