@@ -8,9 +8,13 @@ CONFIG  := signoff/liaripple.toml
 export PYTHONPATH := $(CURDIR)/python
 
 COSIM   := build/cosim/liaripple_cosim.vvp
+RING    := build/gds/ring.gds
 SNDR_TT := build/signoff/liaripple.sim.sndr/spec/sndr/tt
 
-.PHONY: all deps cosim convert plots tables pytest signoff test clean
+# The layout scripts need the klayout module of the EDA image's Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: all deps cosim layout layout-deps layout-plot convert plots tables pytest signoff test clean
 
 all: convert plots
 
@@ -31,6 +35,20 @@ cosim: $(COSIM)
 $(COSIM): rtl/liaripple_logic.sv benches/cosim/liaripple_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout-deps:
+	@$(LAYOUT_PYTHON) -c "import gdstk, klayout.db" 2>/dev/null || \
+	  $(LAYOUT_PYTHON) -m pip install --quiet --no-cache-dir gdstk
+
+layout: layout-deps
+	$(LAYOUT_PYTHON) layout/core.py
+
+layout-plot: layout
+	klayout -zz -r layout/picture.py -rd gds=$(RING) -rd png=doc/plots/ring_layout.png
 
 # ------------------------------------------------------------------------------
 # Conversion at typical
@@ -55,7 +73,8 @@ tables: deps
 pytest: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps cosim
+signoff: deps cosim layout
+	$(SIGNOFF) run signoff/ring.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
