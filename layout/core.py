@@ -227,6 +227,8 @@ class Block:
                 spans[net] = (0.0, w)
             elif value == "right":
                 spans[net] = (None, w)
+            elif value == "left":
+                spans[net] = (0.0, None)
 
         # NMOS: gate channel, row, source/drain channel
         y = RING
@@ -338,14 +340,12 @@ class Block:
             if not xs:
                 raise RuntimeError(f"{self.cell.name}: lane {net} in {channel} is empty")
             x0, x1 = min(xs), max(xs)
-            if x1 - x0 < 0.8:
-                x1 = x0 + 0.8
-            if net in spans and spans[net][0] == 0.0:
-                box(self.cell, METAL2, x0, y - WIRE / 2, x1, y + WIRE / 2)
-            elif net in spans:
-                box(self.cell, METAL2, x0 - 0.2, y - WIRE / 2, x1, y + WIRE / 2)
-            else:
-                hwire(self.cell, METAL2, x0, x1, y)
+            left, right = spans.get(net, (None, None))
+            x0 = x0 if left is not None else x0 - 0.2
+            x1 = x1 if right is not None else x1 + 0.2
+            if x1 - x0 < 1.0:
+                x1 = x0 + 1.0
+            box(self.cell, METAL2, x0, y - WIRE / 2, x1, y + WIRE / 2)
             self.lanes[(channel, net)] = (y, x0, x1)
 
     def _ring(self, y0, y1, ptap):
@@ -433,24 +433,40 @@ def bias():
         (nmos("0.5u", "0.26u"), "ifloor", "ifloor", "vssa"),
         (nmos("4u", "0.26u"), "vp", "ictl", "vssa"),
         (nmos("2u", "0.26u"), "vp", "ifloor", "vssa"),
-        (nmos("0.15u", "0.13u"), "enb", "en", "vssa"),
-        (nmos("0.5u", "0.13u"), "p0", "enb", "vssa"),
         (device("rppd", w="1u", l="3.85u", b="0"), "vdda", "scc"),
     ]
     prow = [
         (pmos("4u", "0.26u"), "vp", "vp", "scc"),
+    ]
+    orders = {
+        "ng":  ["ictl", "ifloor", "scc"],
+        "nsd": ["ictl", "ifloor", "vp", "vdda", "vssa"],
+        "psd": ["vp", "scc", "vdda"],
+        "pg":  ["vp"],
+    }
+    columns = {"ictl": 1.3, "ifloor": 2.1, "vp": 2.9, "scc": 3.7, "vdda": 4.5}
+    spans = {net: "right" for net in ("ictl", "ifloor", "vssa", "vdda", "vp")}
+    return Block("ring_bias", nrow, prow, columns, orders, spans=spans)
+
+
+def kick():
+    nrow = [
+        (nmos("0.15u", "0.13u"), "enb", "en", "vssa"),
+        (nmos("0.5u", "0.13u"), "p0", "enb", "vssa"),
+    ]
+    prow = [
         (pmos("0.3u", "0.13u"), "enb", "en", "vdda"),
         (pmos("1u", "0.13u"), "p8", "en", "vdda"),
     ]
     orders = {
-        "ng":  ["ictl", "ifloor", "en", "enb", "scc"],
-        "nsd": ["ictl", "ifloor", "vp", "enb", "p0", "vdda", "vssa"],
-        "psd": ["vp", "scc", "enb", "p8", "vdda"],
-        "pg":  ["vp", "en"],
+        "ng":  ["en", "enb"],
+        "nsd": ["enb", "p0", "vssa"],
+        "psd": ["enb", "p8", "vdda"],
+        "pg":  ["en"],
     }
-    columns = {"ictl": 1.3, "ifloor": 2.1, "vp": 2.9, "enb": 3.7, "en": 4.5, "scc": 5.3, "vdda": 6.1}
-    spans = {net: "right" for net in ("ictl", "ifloor", "en", "p0", "p8", "vssa", "vdda", "vp")}
-    return Block("ring_bias", nrow, prow, columns, orders, spans=spans)
+    columns = {"en": 1.3, "enb": 2.1}
+    spans = {"vssa": "left", "vdda": "left", "en": "left", "p0": "right", "p8": "right"}
+    return Block("ring_kick", nrow, prow, columns, orders, spans=spans)
 
 
 # ------------------------------------------------------------------------------
@@ -464,12 +480,11 @@ STAGE_NETS = [
     ("p13", "p5", "p6", "p14"), ("p6", "p14", "p15", "p7"),
 ]
 
-GAP      = 10.0    # between the two rows' faces
-CROSS    = 4.0     # crossover jog above the bottom face
-BRANCHES = {"p0": 0.6, "p8": 1.2}
-BUSES    = ["vssa", "vdda", "ictl", "ifloor", "vp", "p0", "p8"]
-BUS_X0   = -1.6
+BUSES     = ["vssa", "vdda", "ictl", "ifloor", "vp"]
+BUS_X0    = -1.6
 BUS_PITCH = 0.8
+CLEARANCE = 0.5     # kick block to the faces and to the crossover
+SPACING   = 0.55    # between Metal2 lanes of different nets
 
 
 class Wires:
@@ -482,37 +497,43 @@ class Wires:
 
     def path(self, net, points, layers, vias):
         """A Manhattan path through points; layers[k] draws segment k and
-        vias[k] joins segments k and k+1 (a level or a list of levels)."""
+        vias[k] joins segments k and k+1 (a level, or (3, direction))."""
         for (x0, y0), (x1, y1), layer in zip(points, points[1:], layers):
             if x0 == x1:
                 vwire(self.cell, layer, x0, y0, y1)
             else:
                 hwire(self.cell, layer, x0, x1, y0)
-        for point, levels in zip(points[1:-1], vias):
-            for level in ([levels] if isinstance(levels, (int, tuple)) else levels or []):
-                if isinstance(level, tuple):
-                    via(self.cell, level[0], *point, upper=level[1])
-                else:
-                    via(self.cell, level, *point)
+        for point, level in zip(points[1:-1], vias):
+            if isinstance(level, tuple):
+                via(self.cell, level[0], *point, upper=level[1])
+            elif level:
+                via(self.cell, level, *point)
         self.length[net] = sum(abs(x1 - x0) + abs(y1 - y0)
                                for (x0, y0), (x1, y1) in zip(points, points[1:]))
 
 
 def ring():
     unit = stage()
-    kick = bias()
+    starve = bias()
+    start = kick()
     w, h = unit.width, unit.height
     top = gdstk.Cell("ring")
     wires = Wires(top)
-    bottom_face, top_face = h, h + GAP
+
+    # The start kick sits in the channel between the rows, next to S1's
+    # outputs, so p0 and p8 carry only a short branch more than the other
+    # phases. The channel is made tall enough for it.
+    gap = snap(start.height + 2 * CLEARANCE + 0.3)
+    bottom_face, top_face = h, h + gap
     delta = XAB - XA
-    length = GAP + delta
+    length = gap + delta
     depth = {"a": length / 2 - XA, "ab": length / 2 - XAB}
+    cross = snap(gap / 2 - 0.5)
 
     # two rows of four, the upper row turned by 180 degrees to face the lower
     for i in range(4):
         top.add(gdstk.Reference(unit.cell, (i * w, 0)))
-        top.add(gdstk.Reference(unit.cell, ((i + 1) * w, 2 * h + GAP), rotation=3.141592653589793))
+        top.add(gdstk.Reference(unit.cell, ((i + 1) * w, 2 * h + gap), rotation=3.141592653589793))
 
     def pin(stage_index, which):
         """Global x of a stage's pin and the face it sits on."""
@@ -537,14 +558,14 @@ def ring():
         net = STAGE_NETS[3][2 if out == "o" else 3]
         x, _, _ = pin(3, out)
         xd = x + delta / 2
-        ya, yb = bottom_face + CROSS, bottom_face + CROSS + 2.0
+        ya, yb = bottom_face + cross, bottom_face + cross + 2.0
         wires.path(net, [(x, bottom_face), (x, ya), (xd, ya), (xd, yb), (x, yb), (x, top_face)],
                    [METAL3, METAL2, METAL3, METAL2, METAL3], [2, 2, 2, 2])
 
     # closing crossover from S8 to S1
     # p15 jogs on Metal2 below p7, which jogs on Metal4 above it and keeps
     # Metal4 down past p15's column before it drops back to Metal3.
-    y1 = bottom_face + CROSS
+    y1 = bottom_face + cross
     y2 = y1 + 1.0
     y3 = y1 - 0.8
     x_o, _, _ = pin(7, "o")
@@ -559,70 +580,83 @@ def ring():
     if len(wires.length) != 16 or len(lengths) != 1:
         raise RuntimeError(f"stage-to-stage wires differ: {wires.length}")
 
-    # bias block left of the buses
+    # start kick in the channel, its outputs onto S1's output wires
+    kick_x = snap(XAB + 0.7)
+    kick_y = snap(bottom_face + CLEARANCE + 0.15)
+    top.add(gdstk.Reference(start.cell, (kick_x, kick_y)))
+    x_right = kick_x + start.width
+    x_p0, _, _ = pin(0, "o")
+    x_p8, _, _ = pin(0, "ob")
+    if x_right + 1.4 > x_p8 - 0.5:
+        raise RuntimeError("the start kick does not fit beside S1's outputs")
+    for net, x_pin, x_jog, y_branch in (("p0", x_p0, x_right + 1.2, bottom_face + 0.5),
+                                         ("p8", x_p8, x_right + 0.6, bottom_face + 1.1)):
+        y_lane = start.lane("nsd" if net == "p0" else "psd", net) + kick_y
+        if y_branch > bottom_face + depth["ab"] - SPACING:
+            raise RuntimeError(f"{net} branch meets the p8 wire")
+        hwire(top, METAL2, x_jog, x_pin, y_branch)
+        via(top, 2, x_pin, y_branch)
+        via(top, 2, x_jog, y_branch)
+        vwire(top, METAL3, x_jog, y_branch, y_lane)
+        via(top, 2, x_jog, y_lane)
+        hwire(top, METAL2, x_right, x_jog, y_lane)
+
+    # buses left of the array, bias block left of the buses
     bus_x = {net: BUS_X0 - BUS_PITCH * k for k, net in enumerate(BUSES)}
-    kick_x = snap(min(bus_x.values()) - 1.0 - kick.width)
-    exits = [("nsd", "vssa", "vssa"), ("psd", "vdda", "vdda"), ("ng", "ictl", "ictl"),
-             ("ng", "ifloor", "ifloor"), ("pg", "vp", "vp"), ("nsd", "p0", "p0"), ("psd", "p8", "p8"),
-             ("pg", "en", None)]
-    rows = [("nsd", "vssa", "vssa"), ("psd", "vdda", "vdda"), ("ng", "vnc", "ictl"),
-            ("ng", "vnf", "ifloor"), ("pg", "vp", "vp")]
+    taps = {net: [] for net in BUSES}
     fixed = []
-    for channel, net, bus in rows:
+    for channel, net, bus in (("nsd", "vssa", "vssa"), ("psd", "vdda", "vdda"), ("ng", "vnc", "ictl"),
+                              ("ng", "vnf", "ifloor"), ("pg", "vp", "vp")):
         y = unit.lane(channel, net)
-        for yy in (y, 2 * h + GAP - y):
+        for yy in (y, 2 * h + gap - y):
             fixed.append((bus, yy, bus_x[bus], 0.0))
-    for net, which in (("p0", "o"), ("p8", "ob")):
-        x, _, _ = pin(0, which)
-        fixed.append((net, bottom_face + BRANCHES[net], bus_x[net], x))
+    for channel, net in (("nsd", "vssa"), ("psd", "vdda")):
+        fixed.append((net, start.lane(channel, net) + kick_y, bus_x[net], kick_x))
+    y_en = start.lane("pg", "en") + kick_y
+    x_en = min(bus_x.values()) - 0.8
+    fixed.append(("en", y_en, x_en, kick_x))
+    for net, y, x0, x1 in fixed:
+        if abs(y - y1) < SPACING and min(x1, XAB) > max(x0, XA) - 0.5:
+            raise RuntimeError(f"{net} lane meets the crossover's jog")
+
+    starve_x = snap(x_en - 1.0 - starve.width)
+    exits = [("nsd", "vssa"), ("psd", "vdda"), ("ng", "ictl"), ("ng", "ifloor"), ("pg", "vp")]
 
     def exit_wires(y0):
-        wires = []
-        for channel, net, bus in exits:
-            y = kick.lane(channel, net) + y0
-            end = bus_x[bus] if bus else kick_x + kick.width + 0.6
-            wires.append((bus or net, y, kick_x + kick.width, end))
-        return wires
+        return [(net, starve.lane(channel, net) + y0, starve_x + starve.width, bus_x[net])
+                for channel, net in exits]
 
     def clear(y0):
         for net, y, x0, x1 in exit_wires(y0):
             for other, yy, xx0, xx1 in fixed:
-                if other != net and abs(y - yy) < 0.55 and min(x1, xx1) > max(x0, xx0) - 0.5:
+                if other != net and abs(y - yy) < SPACING and min(x1, xx1) > max(x0, xx0) - 0.5:
                     return False
         return True
 
-    # The block is centred on the channel and moved until none of its exits
-    # meets a row lane on its way to the buses.
-    centre = snap(bottom_face + GAP / 2 - kick.height / 2)
-    for step in range(400):
-        kick_y = snap(centre + (step // 2) * GRID * (1 if step % 2 else -1) * 2)
-        if clear(kick_y):
+    # The bias block is centred on the channel and moved until none of its
+    # exits meets another lane on its way to the buses.
+    centre = snap(bottom_face + gap / 2 - starve.height / 2)
+    for step in range(800):
+        starve_y = snap(centre + (step + 1) // 2 * GRID * (1 if step % 2 else -1) * 2)
+        if clear(starve_y):
             break
     else:
         raise RuntimeError("no place for the bias block")
-    top.add(gdstk.Reference(kick.cell, (kick_x, kick_y)))
-    taps = {net: [] for net in BUSES}
-    for net, y, x0, x1 in exit_wires(kick_y) + fixed:
+    top.add(gdstk.Reference(starve.cell, (starve_x, starve_y)))
+    for net, y, x0, x1 in exit_wires(starve_y) + fixed:
         hwire(top, METAL2, x0, x1, y)
         if net in taps:
             taps[net].append(y)
-    for net, which in (("p0", "o"), ("p8", "ob")):
-        x, _, _ = pin(0, which)
-        via(top, 2, x, bottom_face + BRANCHES[net])
-
     for net, ys in taps.items():
         x = bus_x[net]
         vwire(top, METAL3, x, min(ys), max(ys))
         for y in ys:
             via(top, 2, x, y)
 
-    y_en = kick.lane("pg", "en") + kick_y
-    x_en = kick_x + kick.width
-
     # ports
     for net in ("vssa", "vdda", "ictl", "ifloor"):
         label(top, METAL3, net, bus_x[net], max(taps[net]) - 0.5)
-    label(top, METAL2, "en", x_en + 0.4, y_en)
+    label(top, METAL2, "en", x_en, y_en)
     for k in range(8):
         for which, index in (("o", 2), ("ob", 3)):
             net = STAGE_NETS[k][index]
