@@ -211,8 +211,9 @@ class Block:
     for nets shared along a row)."""
 
     def __init__(self, name, nrow, prow, columns, orders, face=(), spans=None, width=None,
-                 pmos_offset=0.0):
+                 pmos_offset=0.0, balance=()):
         self.cell = gdstk.Cell(name)
+        self.balance = balance
         spans = dict(spans or {})
         self.lanes = {}
         nplace = self._place_row(nrow, DEVICE_GAP)
@@ -267,7 +268,7 @@ class Block:
         box(self.cell, PSD, min(xs) - 0.3, y_p - ptop - 0.35, max(xs) + 0.3, y_p + rise + 0.2)
 
         # supplies onto the tap rings
-        for channel, net in (("nsd", "vssa"), ("psd", "vdda")):
+        for channel, net in (("ng", "vssa"), ("nsd", "vssa"), ("psd", "vdda"), ("pg", "vdda")):
             if (channel, net) in self.lanes:
                 y, x0, x1 = self.lanes[(channel, net)]
                 for x in (RING / 2, w - RING / 2):
@@ -330,6 +331,7 @@ class Block:
             vwire(self.cell, METAL1, x, y_end, y, width=STUB)
             via(self.cell, 1, x, y)
             extent.setdefault(net, []).append(x)
+        reach = {}
         for net, y in ys.items():
             xs = extent.get(net, [])
             if net in self.columns:
@@ -343,8 +345,22 @@ class Block:
             left, right = spans.get(net, (None, None))
             x0 = x0 if left is not None else x0 - 0.2
             x1 = x1 if right is not None else x1 + 0.2
-            if x1 - x0 < 1.0:
-                x1 = x0 + 1.0
+            reach[net] = [x0, max(x1, x0 + 1.0)]
+
+        # Complementary nets get lanes of equal length, the shorter one
+        # lengthened into the block, so that both phases see the same load.
+        for pair in self.balance:
+            if all(net in reach for net in pair):
+                short, long = sorted(pair, key=lambda net: reach[net][1] - reach[net][0])
+                extra = (reach[long][1] - reach[long][0]) - (reach[short][1] - reach[short][0])
+                x0, x1 = reach[short]
+                if x1 + extra <= self.width - RING - 0.3:
+                    reach[short][1] = x1 + extra
+                else:
+                    reach[short][0] = x0 - extra
+
+        for net, (x0, x1) in reach.items():
+            y = ys[net]
             box(self.cell, METAL2, x0, y - WIRE / 2, x1, y + WIRE / 2)
             self.lanes[(channel, net)] = (y, x0, x1)
 
@@ -411,16 +427,19 @@ def stage():
         (pmos("8u", "0.13u", 4), "ob", "ab", "sp_b"),
         (pmos("3.7u", "0.26u"), "sp_b", "vp", "vdda"),
     ]
+    # Lanes nearest the devices first. o and ob never lie side by side, nor
+    # an inverter's input beside its output where they run together, and a
+    # supply lane shields the bias lanes from the phases.
     orders = {
-        "ng":  ["o", "ob", "a", "ab", "vnf", "vnc"],
-        "nsd": ["sn_a", "sn_b", "kn", "o", "ob", "vssa"],
-        "psd": ["sp_a", "sp_b", "kp", "o", "ob", "vdda"],
-        "pg":  ["o", "ob", "a", "ab", "vp"],
+        "ng":  ["ob", "a", "o", "ab", "vssa", "vnf", "vnc"],
+        "nsd": ["sn_a", "ob", "kn", "o", "sn_b", "vssa"],
+        "psd": ["sp_a", "ob", "kp", "o", "sp_b", "vdda"],
+        "pg":  ["ob", "a", "o", "ab", "vdda", "vp"],
     }
     columns = {"a": XA, "ab": XAB, "o": -XA, "ob": -XAB}
     spans = {net: "sides" for net in ("vnc", "vnf", "vssa", "vdda", "vp")}
     return Block("ring_stage", nrow, prow, columns, orders, face=("a", "ab", "o", "ob"),
-                 spans=spans, pmos_offset=1.5)
+                 spans=spans, pmos_offset=1.5, balance=(("a", "ab"), ("o", "ob")))
 
 
 # ------------------------------------------------------------------------------
