@@ -25,7 +25,6 @@ OUTPUT = pathlib.Path("build/gds/ring.gds")
 ACTIV   = (1, 0)
 GATPOLY = (5, 0)
 CONT    = (6, 0)
-NSD     = (7, 0)
 METAL1  = (8, 0)
 METAL2  = (10, 0)
 PSD     = (14, 0)
@@ -36,11 +35,6 @@ NWELL   = (31, 0)
 VIA3    = (49, 0)
 METAL4  = (50, 0)
 TEXT    = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
-PIN     = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
-
-# The pmos PCell marks one of its contacts with Substrate (40/0), which the
-# extraction reads as a cut in the substrate, so that layer is not copied.
-DROPPED = {(40, 0)}
 
 GRID       = 0.005
 CUT        = 0.16     # contact
@@ -132,7 +126,7 @@ class Device:
         for index in _kit_layout.layer_indexes():
             info = _kit_layout.get_info(index)
             layer = (info.layer, info.datatype)
-            if info.datatype != 0 or layer in DROPPED:
+            if info.datatype != 0:
                 continue
             shapes = pcell.begin_shapes_rec(index)
             while not shapes.at_end():
@@ -309,8 +303,7 @@ class Block:
         for model, x, nets in placed:
             if kind == "g":
                 xg, yg = model.gate
-                gate = nets[1] if model.kind != "rppd" else nets[1]
-                terms.append((gate, x0 + x + xg, y0 + sign * yg))
+                terms.append((nets[1], x0 + x + xg, y0 + sign * yg))
             else:
                 if model.kind == "rppd":
                     strip_nets = [nets[0]]

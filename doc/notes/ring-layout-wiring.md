@@ -2,7 +2,7 @@
 
 ## 1 What failed
 
-The schematic carried 2 fF of estimated wire load on each phase. The first drawing of the ring, extracted by `signoff extract signoff/ring.toml ring`, put 17.9 to 32.0 fF of wiring on the sixteen phases (sum of every extracted capacitor on the net). The two outputs of a stage were coupled by 5.2 fF, and the ab input nets were coupled to vp and ifloor by 1.9 fF and 1.7 fF. The start kick's branches added about 10 fF to p0 and p8, and the closing crossover left p15 at 22.7 fF and p7 at 17.9 fF.
+The schematic carried 2 fF of estimated wire load on each phase. The first drawing of the ring, extracted by `signoff extract signoff/ring.toml ring`, put 17.9 to 32.0 fF of wiring on the sixteen phases (sum of every extracted capacitor on the net). The two outputs of a stage were coupled by 4.9 fF, and the ab input nets were coupled to vp and ifloor by 1.8 fF and 1.7 fF. The start kick's branches added about 10 fF to p0 and p8, and the closing crossover left p15 at 22.7 fF and p7 at 17.9 fF.
 
 ## 2 Cause
 
@@ -14,7 +14,7 @@ The table below compares the extracted phase loads of the first and the present 
 
 | Drawing | o and ob phases | p0, p8 | p15, p7 |
 |---|---|---|---|
-| first | 18.3 to 22.3 fF | 29.3, 32.0 fF | 22.7, 17.9 fF |
+| first | 18.2 to 21.8 fF | 29.2, 32.0 fF | 22.7, 17.9 fF |
 | present | 23.1 to 23.5 fF | 25.1, 25.6 fF | 25.9, 21.4 fF |
 
 The lanes are now ordered so that o and ob, and each inverter's input and output, never run side by side, and supply lanes lie between the phases and the bias lanes. The start kick is drawn in the channel between the two rows next to S1's outputs. The lanes of a and ab, and of o and ob, are made equal in length, so that the crossover sees the same load as the other stage-to-stage connections. That costs about 4.5 fF on every phase, which was taken for the uniform load that the plan asks for.
