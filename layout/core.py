@@ -403,22 +403,22 @@ def stage():
         (nmos("4.26u", "0.26u"), "sn_a", "vnc", "vssa"),
         (nmos("3.25u", "0.26u"), "sn_a", "vnf", "vssa"),
         (nmos("4u", "0.13u", 2), "o", "a", "sn_a"),
+        (nmos("4u", "0.13u", 2), "ob", "ab", "sn_b"),
+        (nmos("3.25u", "0.26u"), "sn_b", "vnf", "vssa"),
+        (nmos("4.26u", "0.26u"), "sn_b", "vnc", "vssa"),
         (nmos("0.3u", "0.13u"), "o", "ob", "kn"),
         (nmos("0.53u", "0.26u"), "kn", "vnc", "vssa"),
         (nmos("0.41u", "0.26u"), "kn", "vnf", "vssa"),
         (nmos("0.3u", "0.13u"), "ob", "o", "kn"),
-        (nmos("4u", "0.13u", 2), "ob", "ab", "sn_b"),
-        (nmos("3.25u", "0.26u"), "sn_b", "vnf", "vssa"),
-        (nmos("4.26u", "0.26u"), "sn_b", "vnc", "vssa"),
     ]
     prow = [
         (pmos("3.7u", "0.26u"), "sp_a", "vp", "vdda"),
         (pmos("8u", "0.13u", 4), "o", "a", "sp_a"),
+        (pmos("8u", "0.13u", 4), "ob", "ab", "sp_b"),
+        (pmos("3.7u", "0.26u"), "sp_b", "vp", "vdda"),
         (pmos("0.5u", "0.13u"), "o", "ob", "kp"),
         (pmos("0.46u", "0.26u"), "kp", "vp", "vdda"),
         (pmos("0.5u", "0.13u"), "ob", "o", "kp"),
-        (pmos("8u", "0.13u", 4), "ob", "ab", "sp_b"),
-        (pmos("3.7u", "0.26u"), "sp_b", "vp", "vdda"),
     ]
     # Lanes nearest the devices first. o and ob never lie side by side, nor
     # an inverter's input beside its output where they run together, and a
