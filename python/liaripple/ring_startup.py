@@ -42,19 +42,27 @@ def ramp_end(t, supply):
 
 def full_swing_edges(t, x, low, high):
     """Times at which x completes a swing from below low to above high, or
-    back."""
+    back, interpolated between the samples."""
     edges = []
     state = 0
-    for time, value in zip(t, x):
+    for index in range(len(t)):
+        value = x[index]
         if value > high and state <= 0:
             if state < 0:
-                edges.append(time)
+                edges.append(_crossing(t, x, index, high))
             state = 1
         elif value < low and state >= 0:
             if state > 0:
-                edges.append(time)
+                edges.append(_crossing(t, x, index, low))
             state = -1
     return np.array(edges)
+
+
+def _crossing(t, x, index, level):
+    if index == 0 or x[index] == x[index - 1]:
+        return t[index]
+    share = (level - x[index - 1]) / (x[index] - x[index - 1])
+    return t[index - 1] + share * (t[index] - t[index - 1])
 
 
 def swing_onset(t, x, low, high):
