@@ -11,8 +11,8 @@ from liaripple.records import RecordError, read_wrdata, run_folder
 from liaripple.runlog import check_run
 
 # A phase is at full swing once it passes 10% and 90% of the settled supply
-# on every half period. The floor current alone keeps the ring above 20 MHz,
-# so a gap of 20 ns between full-swing edges is a stall.
+# on every half period. At the bench's currents a half period is under 10 ns
+# at every corner, so a gap of 20 ns between full-swing edges is a stall.
 LOW_SHARE = 0.1
 HIGH_SHARE = 0.9
 SETTLED_SHARE = 0.995
