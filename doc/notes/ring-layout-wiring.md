@@ -24,4 +24,4 @@ The lanes are ordered so that o and ob, and each inverter's input and output, ne
 
 At the nominal 16 uA and 1 uA the ring alone runs at 87.7 MHz on the schematic, which has no wire load once drawn (`signoff sim signoff/ring.toml ring_startup --corner tt --schematic`), and at 59.1 MHz extracted from the present drawing (`signoff sim signoff/ring.toml ring_startup --corner tt`), both from p0 in the start-up record after 100 ns. The wiring therefore adds about 48% to each phase's load, and the ring's sizing, which assumed 2 fF, no longer gives the 87.5 MHz centre. Either the stage is drawn far more densely (shared diffusion, outputs joined on Metal1 next to the devices) or the ring is sized for about 18 fF of wiring.
 
-On the tuning bench at tt with the drawn ring (`signoff sim signoff/liaripple.toml tuning --corner tt`), the full-scale points span 3.23 to 9.03 steps per clock (f0 76.6 MHz, k1 0.918 GHz/V, k2/k1 +0.024 per volt), against 4.49 to 12.61 steps on the schematic in the sign-off run of commit c54f982. The overload point runs on the floor current alone near 17 MHz (three periods of p0 in the last 240 ns of its record), so its 360 ns record holds only three rising edges of p0 after settling, and the measurement refuses it. That point needs a longer record before the ring_steps rows can be judged on the drawn ring.
+On the tuning bench at tt with the drawn ring (`signoff sim signoff/liaripple.toml tuning --corner tt`), the full-scale points span 3.23 to 9.03 steps per clock (f0 76.6 MHz, k1 0.918 GHz/V, k2/k1 +0.024 per volt), against 4.49 to 12.61 steps on the schematic in the sign-off run of commit c54f982. The overload point runs on the floor current alone near 17 MHz (rising edges of p0 after 120 ns), so its 360 ns record holds only three rising edges of p0 after settling, and the measurement refuses it. That point needs a longer record before the ring_steps rows can be judged on the drawn ring.
