@@ -113,7 +113,6 @@ class Device:
 
     def __init__(self, kind, **params):
         self.kind = kind
-        self.params = params
         key = (kind, tuple(sorted(params.items())))
         name = f"{kind}_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
         name = name.replace(".", "p")
@@ -200,11 +199,12 @@ class Block:
     and Metal3 columns join a net's lanes across channels.
 
     A device is (model, drain, gate, source), an rppd is (model, top,
-    bottom). columns: net -> x, face: nets whose columns run to the top
-    edge, spans: net -> (x0, x1) that a lane must reach (the block's sides
-    for nets shared along a row)."""
+    bottom). columns maps a net to its column's x (negative from the right
+    side), face lists the nets whose columns run to the top edge, spans
+    maps a net to the sides its lanes must reach ("sides", "left" or
+    "right"), and balance lists pairs of nets whose lanes are made equal."""
 
-    def __init__(self, name, nrow, prow, columns, orders, face=(), spans=None, width=None,
+    def __init__(self, name, nrow, prow, columns, orders, face=(), spans=None,
                  pmos_offset=0.0, balance=()):
         self.cell = gdstk.Cell(name)
         self.balance = balance
@@ -213,7 +213,7 @@ class Block:
         nplace = self._place_row(nrow, DEVICE_GAP)
         pplace = self._place_row(prow, DEVICE_GAP)
         inner = max(p[-1][1] + p[-1][0].right for p in (nplace, pplace) if p)
-        self.width = width or snap(inner + 2 * (RING + INSET))
+        self.width = snap(inner + 2 * (RING + INSET))
         self.columns = {net: (x if x >= 0 else self.width + x) for net, x in columns.items()}
         x_start = RING + INSET
         w = self.width
