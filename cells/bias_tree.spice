@@ -10,13 +10,13 @@ xNP pd   iref vssa vssa sg13_lv_nmos w=2u  l=2u ng=1   $ half the reference
 
 * PMOS diode and outputs, 1 uA a unit
 xPR pd     pd vdda vdda sg13_lv_pmos w=10u l=2u ng=5   $ five units
-xPC isum   pd vdda vdda sg13_lv_pmos w=32u l=2u ng=16  $ centre current, sixteen units
-xPF ifloor pd vdda vdda sg13_lv_pmos w=2u  l=2u ng=1   $ floor current, one unit, scaled 6.5x in the ring
+xPC isum   pd vdda vdda sg13_lv_pmos w=48u l=2u ng=24  $ centre current, 24 units
+xPF ifloor pd vdda vdda sg13_lv_pmos w=2u  l=2u ng=1   $ floor current, one unit, scaled 9.75x in the ring
 xPW wd     pd vdda vdda sg13_lv_pmos w=2u  l=2u ng=1   $ one unit for the cascode bias sink
 
 * cascode bias sink
 * vcas sits near 90 mV at the slow corner, so the sink runs in weak inversion,
 * where it saturates within four thermal voltages.
 xNW wd   wd   vssa vssa sg13_lv_nmos w=8u  l=2u ng=2   $ 0.125 uA/um
-xNV vcas wd   vssa vssa sg13_lv_nmos w=12u l=2u ng=3   $ 1.5 uA into the replica diode
+xNV vcas wd   vssa vssa sg13_lv_nmos w=18u l=2u ng=9   $ 2.25 uA into the replica diode
 .ends bias_tree

@@ -7,11 +7,11 @@
 * ------------------------------------------------------------------------------
 
 .subckt ring_inverter in out vnc vnf vp vdda vssa
-xPS sp   vp   vdda vdda sg13_lv_pmos w=3.7u  l=0.26u ng=1   $ 0.93x the degenerated copy diode, PMOS current equal to the NMOS
-xPW out  in   sp   vdda sg13_lv_pmos w=8u    l=0.13u ng=4   $ load of the previous stage, drive far above 26 uA
+xPS sp   vp   vdda vdda sg13_lv_pmos w=5.56u l=0.26u ng=1   $ 0.93x the degenerated copy diode, PMOS current equal to the NMOS
+xPW out  in   sp   vdda sg13_lv_pmos w=8u    l=0.13u ng=4   $ load of the previous stage, drive far above 40 uA
 xNW out  in   sn   vssa sg13_lv_nmos w=4u    l=0.13u ng=2   $ half the PMOS for a mid-rail threshold
-xNC sn   vnc  vssa vssa sg13_lv_nmos w=4.26u l=0.26u ng=1   $ 1.07x the master, 4x less gate than at l=1u
-xNF sn   vnf  vssa vssa sg13_lv_nmos w=3.25u l=0.26u ng=1   $ 6.5x ifloor, 28% of the total starving current at tt
+xNC sn   vnc  vssa vssa sg13_lv_nmos w=6.4u  l=0.26u ng=1   $ 1.07x the master, 4x less gate than at l=1u
+xNF sn   vnf  vssa vssa sg13_lv_nmos w=4.88u l=0.26u ng=1   $ 9.75x ifloor, about 20% of the total starving current at tt
 .ends ring_inverter
 
 * ------------------------------------------------------------------------------
@@ -31,9 +31,9 @@ xKN2 o  ob kn vssa sg13_lv_nmos w=0.3u l=0.13u
 * Keeper head and tail carry 1/8 of one inverter's starving current from
 * both masters, so the keeper share stays at 12.5% at every corner and in
 * overload (below the 20% that DR1 allows).
-xKH kp vp  vdda vdda sg13_lv_pmos w=0.46u l=0.26u   $ 1/8 of xPS
-xKC kn vnc vssa vssa sg13_lv_nmos w=0.53u l=0.26u
-xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=0.26u
+xKH kp vp  vdda vdda sg13_lv_pmos w=0.7u  l=0.26u   $ 1/8 of xPS
+xKC kn vnc vssa vssa sg13_lv_nmos w=0.8u  l=0.26u
+xKF kn vnf vssa vssa sg13_lv_nmos w=0.61u l=0.26u
 .ends ring_stage
 
 * ------------------------------------------------------------------------------
@@ -45,13 +45,13 @@ xKF kn vnf vssa vssa sg13_lv_nmos w=0.41u l=0.26u
 * its gm charges the slaves' gates within a nanosecond. A master at a quarter
 * of that current lagged by 5 to 15 ns, and because its gm follows the signal
 * the lag turned into HD2 of -30 dBc at the test tone.
-xMC ictl   ictl   smc  vssa sg13_lv_nmos w=4u   l=0.26u  $ 4 uA/um at the centre current
+xMC ictl   ictl   smc  vssa sg13_lv_nmos w=6u   l=0.26u  $ 4.4 uA/um at the centre current
 
 * The master alone is degenerated, so the slaves' current grows a little
 * faster than ictl. That expansion offsets the ring's own compression (a fixed
 * part of about 1.2 ns in every period) within 0.2 per volt of k2/k1 at every
 * corner, and it needs no term of the transconductor to balance it.
-xRMC smc  vssa   vssa rppd w=4u l=2.3u b=0               $ 150 Ohm, 3 mV at the centre current
+xRMC smc  vssa   vssa rppd w=4u l=2.3u b=0               $ 150 Ohm, 4 mV at the centre current
 xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=0.26u  $ same density as the control master at 1.1 uA
 
 * PMOS copy of the total starving current
@@ -60,10 +60,10 @@ xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=0.26u  $ same density as the c
 * copy's geometry stays that of the master, because a longer copy at equal
 * current tracked worse. Instead the copy diode is degenerated, which expands
 * the slaves' current by about as much.
-xCC vp vp     scc vdda sg13_lv_pmos w=4u   l=0.26u    $ 32 uA, vp diode gm close to the slaves' current
-xRCC vdda scc vssa rppd w=1u l=3.85u b=0              $ 1 kOhm, P-path k2/k1 from +0.50 to -0.35 per volt
-xYC vp ictl   vssa vssa sg13_lv_nmos w=4u   l=0.26u    $ same as the master
-xYF vp ifloor vssa vssa sg13_lv_nmos w=2u   l=0.26u    $ 4x the floor master
+xCC vp vp     scc vdda sg13_lv_pmos w=6u   l=0.26u    $ 48 uA, vp diode gm close to the slaves' current
+xRCC vdda scc vssa rppd w=1u l=2.57u b=0              $ 667 Ohm, the first cut's 1 kOhm at 1.5x the current
+xYC vp ictl   vssa vssa sg13_lv_nmos w=6u   l=0.26u    $ same as the master
+xYF vp ifloor vssa vssa sg13_lv_nmos w=3u   l=0.26u    $ 6x the floor master
 .ends ring_bias
 
 * ------------------------------------------------------------------------------

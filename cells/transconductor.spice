@@ -12,8 +12,8 @@
 * the gain follows rppd. 96 um by 0.5 um keeps the gate at 1/30 of C_in.
 xPM isum vg sm vdda sg13_lv_pmos w=96u l=0.5u ng=24     $ 140 uA at tt, gm/ID near 13
 xPD nd   vb sd vdda sg13_lv_pmos w=96u l=0.5u ng=24     $ matched to xPM
-xRM vdda sm vssa rppd w=1u l=10.2u b=0                  $ 2.65 kOhm, 0.075 counts/mV at tt
-xRD vdda sd vssa rppd w=1u l=10.2u b=0
+xRM vdda sm vssa rppd w=1u l=6.8u b=0                   $ 1.77 kOhm, 0.07 counts/mV at tt
+xRD vdda sd vssa rppd w=1u l=6.8u b=0
 
 * ------------------------------------------------------------------------------
 * Subtraction mirror
@@ -25,8 +25,8 @@ xRD vdda sd vssa rppd w=1u l=10.2u b=0
 * mirror's noise below that of the main pair.
 xND nd   nd rd vssa sg13_lv_nmos w=128u l=1u ng=32      $ 1.1 uA/um at tt
 xNM isum nd rm vssa sg13_lv_nmos w=128u l=1u ng=32      $ matched to xND
-xRN rd vssa vssa rppd w=1u l=6.4u b=0                   $ 1.66 kOhm
-xRO rm vssa vssa rppd w=1u l=6.4u b=0
+xRN rd vssa vssa rppd w=1u l=4.4u b=0                   $ 1.14 kOhm
+xRO rm vssa vssa rppd w=1u l=4.4u b=0
 
 * ------------------------------------------------------------------------------
 * Summing node
@@ -39,7 +39,7 @@ xRO rm vssa vssa rppd w=1u l=6.4u b=0
 * The replica's current (1.5 uA from the bias tree) leaves nd, so the mirror
 * subtracts that much less and it joins the centre current. Both bodies are
 * tied to their sources to keep the body effect out of the match.
-xPC ictl vcas isum isum sg13_lv_pmos w=48u l=0.26u ng=12  $ 17.5 uA, 0.36 uA/um, weak inversion
-xPV vcas vcas nd   nd   sg13_lv_pmos w=4u  l=0.26u ng=1   $ one finger of xPC at 1.5 uA
+xPC ictl vcas isum isum sg13_lv_pmos w=48u l=0.26u ng=12  $ 26 uA, 0.54 uA/um, weak inversion
+xPV vcas vcas nd   nd   sg13_lv_pmos w=4u  l=0.26u ng=1   $ one finger of xPC at 2.25 uA
 
 .ends transconductor
