@@ -14,11 +14,18 @@ from liaripple.runlog import check_run
 # A phase oscillates at full swing once it passes 10% and 90% of the supply on
 # every half period. The floor current keeps the ring above 20 MHz, so a gap of
 # 40 ns between full-swing edges means the ring has stalled.
-LOW_SHARE = 0.1
-HIGH_SHARE = 0.9
-MAX_GAP_S = 40e-9
+LOW_SHARE     = 0.1
+HIGH_SHARE    = 0.9
+MAX_GAP_S     = 40e-9
 SETTLED_SHARE = 0.995
-PHASES = 16
+PHASES        = 16
+
+SCENARIOS = {
+    "s1": "vdda first",
+    "s2": "rail first",
+    "s3": "together",
+    "s4": "latched",
+}
 
 
 # ------------------------------------------------------------------------------
@@ -78,17 +85,22 @@ def ramp_end(t, supplies):
 # Figure
 # ------------------------------------------------------------------------------
 
+class StartupError(RecordError):
+    """A scenario that is missing, or a ring that never starts."""
+
+
 def scenario_startup(t, phases, supply, rail):
-    """Start-up time of one scenario: the latest phase to oscillate, from the
-    end of the supply ramp. Returns (seconds, started)."""
+    """Start-up time of one scenario, from the end of the supply ramp to the
+    latest phase that oscillates. None, with the first phase that never
+    does, where the ring does not start within the record."""
     begin = ramp_end(t, (supply, rail))
     worst = 0.0
-    for x in phases:
+    for index, x in enumerate(phases):
         start = oscillation_start(t, x, supply)
         if start is None:
-            return t[-1] - begin, False
+            return None, f"p{index}"
         worst = max(worst, start - begin)
-    return worst, True
+    return worst, None
 
 
 def split_scenarios(columns):
@@ -97,42 +109,63 @@ def split_scenarios(columns):
         match = re.fullmatch(r"x?(s\d+)[._](p\d+|vdda|rail)", name)
         if match:
             scenarios.setdefault(match.group(1), {})[match.group(2)] = values
-    if not scenarios:
-        raise RecordError("the record holds no scenario columns")
+    absent = [name for name in SCENARIOS if name not in scenarios]
+    if absent:
+        raise StartupError(f"the record lacks scenario {', '.join(absent)}")
+    extra = sorted(set(scenarios) - set(SCENARIOS))
+    if extra:
+        raise StartupError(f"the record holds unknown scenario {', '.join(extra)}")
     for name, signals in scenarios.items():
         missing = [key for key in ["vdda", "rail"] + [f"p{k}" for k in range(PHASES)]
                    if key not in signals]
         if missing:
-            raise RecordError(f"scenario {name} lacks {', '.join(missing)}")
+            raise StartupError(f"scenario {name} lacks {', '.join(missing)}")
     return scenarios
 
 
-def startup(t, columns):
-    """Worst start-up time over every scenario, the scenario, and whether every
-    scenario started within its record."""
+def scenario_results(t, columns):
+    """Start-up of every scenario: {name: (seconds or None, stalled phase)}."""
     results = {}
     for name, signals in sorted(split_scenarios(columns).items()):
         phases = [signals[f"p{k}"] for k in range(PHASES)]
         results[name] = scenario_startup(t, phases, signals["vdda"], signals["rail"])
-    worst = max(results, key=lambda name: results[name][0])
-    return results[worst][0], worst, all(started for _, started in results.values()), results
+    return results
 
+
+def worst_startup(results):
+    """Worst start-up time and its scenario. A ring that never starts has no
+    start-up time, so it raises instead of giving the record length."""
+    stalled = [f"{name} ({phase})" for name, (_, phase) in sorted(results.items()) if phase]
+    if stalled:
+        raise StartupError(f"the ring does not oscillate at full swing by the end of the record "
+                           f"in scenario {', '.join(stalled)}")
+    worst = max(results, key=lambda name: results[name][0])
+    return results[worst][0], worst
+
+
+def startup(t, columns):
+    value, worst = worst_startup(scenario_results(t, columns))
+    return value, worst
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
 
 def main(environ=os.environ):
     try:
         folder = run_folder(environ)
         check_run(folder)
         t, columns = read_wrdata(folder / "startup.txt")
-        value, worst, started, results = startup(t, columns)
+        results = scenario_results(t, columns)
+        for name, (seconds, phase) in sorted(results.items()):
+            state = f"{seconds * 1e9:.2f} ns" if phase is None else f"{phase} never starts"
+            print(f"startup: scenario {name} ({SCENARIOS[name]}): {state}", file=sys.stderr)
+        value, worst = worst_startup(results)
     except RecordError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    for name, (seconds, ok) in sorted(results.items()):
-        state = "" if ok else " (not started by the end of the record)"
-        print(f"startup: scenario {name}: {seconds * 1e9:.2f} ns{state}", file=sys.stderr)
-    if not started:
-        print("startup: a phase never reached full swing; the figure is the record length, "
-              "a lower bound", file=sys.stderr)
+    print(f"startup: worst scenario {worst}", file=sys.stderr)
     print(f"startup_ns = {value * 1e9:.4f}")
     return 0
 
