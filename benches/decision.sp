@@ -1,97 +1,141 @@
-* decision time of the sampler at 1 mV overdrive
+* decision time of the sampler bank at 1 mV overdrive
 
 * ==============================================================================
-* decision.sp : sampler decision time, both polarities
+* decision.sp : sampler decision time in the bank, both polarities
 * ==============================================================================
+
+* The whole bank is simulated: its phase buffers, clock tree, sixteen samplers,
+* output loads and decoupling, on a supply through 0.5 Ohm. Phases p0 and p8
+* are held at the crossing, so that their buffers put 1 mV of overdrive on the
+* input pairs of samplers 0 and 8, which decide opposite polarities. The other
+* phases sit at the rails, as in the bank away from the crossing.
 
 .include cells/sampler_bank.spice
 
-.param vcm  = {vdd/2}
-.param vov  = 0.5m
-.param rsrc = 15k
+.param rring = 23k
 
-* rsrc is the switching resistance of a minimum phase buffer, 0.75 vdd over
-* its saturation current, which is 11 to 20 kOhm from tt to ss at 105 C.
+* rring is the ring phase's source resistance at the crossing, half the
+* supply over the 26 uA starving current.
 
-* ------------------------------------------------------------------------------
-* Supplies and clock
-* ------------------------------------------------------------------------------
-
-vdda vdda 0 {vdd}
-* The measured samplers have their own supplies, wired so that i() reads the
-* current drawn as positive.
-vrise 0 vdda_rise {-vdd}
-vfall 0 vdda_fall {-vdd}
-
-* Rising edges at 1 ns and 6 ns. The first sets the SR latch away from its
-* metastable point and the second is measured.
-vclk clk_src 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-rclk clk_src clk 50
-
-xclock clk ck vdda 0 sampler_clock
+* Buffer input levels, set by the control section from the buffers' own DC
+* transfer so that each buffered phase sits 0.5 mV above or below vdda/2.
+.param p0_first  = {vdd/2}
+.param p0_second = {vdd/2}
+.param p8_first  = {vdd/2}
+.param p8_second = {vdd/2}
 
 * ------------------------------------------------------------------------------
-* Inputs
+* Supply and clock
+* ------------------------------------------------------------------------------
+
+vdd    vsup  0     {vdd}
+rdd    vsup  vdda  0.5
+
+* Rising edges at 1 ns and 26 ns, each high for half the 5 ns period. The
+* first sets the SR latches away from their metastable point and the second
+* is measured. A buffer at its switching point restores its output only
+* through its output conductance, so the kickback of the first evaluation
+* takes about 20 ns to clear from the sampler inputs.
+vclk   csrc  0     pwl(0 0 0.975n 0 1.025n {vdd} 3.475n {vdd} 3.525n 0
++                      25.975n 0 26.025n {vdd} 28.475n {vdd} 28.525n 0)
+rclk   csrc  clk   50
+
+* ------------------------------------------------------------------------------
+* Phases at the crossing
 * ------------------------------------------------------------------------------
 
 * The overdrive flips at 4.5 ns, while the clock is low.
-vpos pos 0 pwl(0 {vcm-vov} 4.5n {vcm-vov} 4.6n {vcm+vov})
-vneg neg 0 pwl(0 {vcm+vov} 4.5n {vcm+vov} 4.6n {vcm-vov})
-
-* rising q
-rrp pos inp_rise {rsrc}
-rrn neg inn_rise {rsrc}
-xwrp  inp_rise 0 cparasitic c=2f
-xwrn  inn_rise 0 cparasitic c=2f
-xrise inp_rise inn_rise ck q_rise qb_rise vdda_rise 0 sampler
-xwrq  q_rise  0 cparasitic c=4f
-xwrqb qb_rise 0 cparasitic c=4f
-
-* falling q
-rfp neg inp_fall {rsrc}
-rfn pos inn_fall {rsrc}
-xwfp  inp_fall 0 cparasitic c=2f
-xwfn  inn_fall 0 cparasitic c=2f
-xfall inp_fall inn_fall ck q_fall qb_fall vdda_fall 0 sampler
-xwfq  q_fall  0 cparasitic c=4f
-xwfqb qb_fall 0 cparasitic c=4f
+vp0    p0src  0  dc {p0_first} pwl(0 {p0_first} 4.5n {p0_first} 4.6n {p0_second})
+rp0    p0src  p0  {rring}
+xwp0   p0  0  cparasitic c=2f
+vp8    p8src  0  dc {p8_first} pwl(0 {p8_first} 4.5n {p8_first} 4.6n {p8_second})
+rp8    p8src  p8  {rring}
+xwp8   p8  0  cparasitic c=2f
 
 * ------------------------------------------------------------------------------
-* Clock load
+* Phases away from the crossing
 * ------------------------------------------------------------------------------
 
-* Fourteen more samplers with inputs at the rails, as in the bank away from
-* the crossing, complete the clock spine's load.
-xd0  vdda 0    ck d0  db0  vdda 0 sampler
-xd1  0    vdda ck d1  db1  vdda 0 sampler
-xd2  vdda 0    ck d2  db2  vdda 0 sampler
-xd3  0    vdda ck d3  db3  vdda 0 sampler
-xd4  vdda 0    ck d4  db4  vdda 0 sampler
-xd5  0    vdda ck d5  db5  vdda 0 sampler
-xd6  vdda 0    ck d6  db6  vdda 0 sampler
-xd7  0    vdda ck d7  db7  vdda 0 sampler
-xd8  vdda 0    ck d8  db8  vdda 0 sampler
-xd9  0    vdda ck d9  db9  vdda 0 sampler
-xd10 vdda 0    ck d10 db10 vdda 0 sampler
-xd11 0    vdda ck d11 db11 vdda 0 sampler
-xd12 vdda 0    ck d12 db12 vdda 0 sampler
-xd13 0    vdda ck d13 db13 vdda 0 sampler
+rp1    vsup  p1   {rring}
+rp2    vsup  p2   {rring}
+rp3    vsup  p3   {rring}
+rp4    vsup  p4   {rring}
+rp5    vsup  p5   {rring}
+rp6    vsup  p6   {rring}
+rp7    vsup  p7   {rring}
+rp9    0     p9   {rring}
+rp10   0     p10  {rring}
+rp11   0     p11  {rring}
+rp12   0     p12  {rring}
+rp13   0     p13  {rring}
+rp14   0     p14  {rring}
+rp15   0     p15  {rring}
+
+* ------------------------------------------------------------------------------
+* Bank
+* ------------------------------------------------------------------------------
+
+xbank  p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 clk
++      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++      vdda 0 sampler_bank
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
 .control
-save v(clk) v(q_rise) v(q_fall) v(vdda) i(vrise)
-tran 1p 11n 0 5p
+* Vectors belong to the plot of the analysis that made them, so the levels
+* are carried from one sweep to the next as variables.
+op
+let half_overdrive = 0.5m
+let vhalf = v(vdda) / 2
+let sweep_low = 0.25 * v(vdda)
+let sweep_high = 0.75 * v(vdda)
+let b_high = vhalf + half_overdrive
+let b_low = vhalf - half_overdrive
+set vhalf = $&vhalf
+set b_high = $&b_high
+set b_low = $&b_low
+set sweep_low = $&sweep_low
+set sweep_high = $&sweep_high
+
+* buffer transfer, coarse then fine around the crossing
+dc vp0 $sweep_low $sweep_high 1m
+meas dc p0_coarse when v(xbank.b0)=$vhalf
+let fine_low = p0_coarse - 2m
+let fine_high = p0_coarse + 2m
+set fine_low = $&fine_low
+set fine_high = $&fine_high
+dc vp0 $fine_low $fine_high 5u
+meas dc p0_high when v(xbank.b0)=$b_high
+meas dc p0_low when v(xbank.b0)=$b_low
+set p0_high = $&p0_high
+set p0_low = $&p0_low
+
+dc vp8 $sweep_low $sweep_high 1m
+meas dc p8_coarse when v(xbank.b8)=$vhalf
+let fine_low = p8_coarse - 2m
+let fine_high = p8_coarse + 2m
+set fine_low = $&fine_low
+set fine_high = $&fine_high
+dc vp8 $fine_low $fine_high 5u
+meas dc p8_high when v(xbank.b8)=$b_high
+meas dc p8_low when v(xbank.b8)=$b_low
+set p8_high = $&p8_high
+set p8_low = $&p8_low
+
+* first edge b8 below b0, second edge above: ph0 rises and ph8 falls
+alterparam p0_first = $p0_high
+alterparam p0_second = $p0_low
+alterparam p8_first = $p8_low
+alterparam p8_second = $p8_high
+reset
+
+save clk ph0 ph8 xbank.b0 xbank.b8 vdda
+tran 1p 31n 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata decision.dat v(clk) v(q_rise) v(q_fall) v(vdda)
-
-* one sampler over the second clock period
-meas tran sampler_current avg i(vrise) from=6n to=11n
-let sampler_ua = 1e6 * sampler_current
-print sampler_ua
+wrdata decision.dat clk ph0 ph8 xbank.b0 xbank.b8 vdda
 .endc
 
 .end

@@ -43,14 +43,27 @@ def output_wave(first, second, delay_first, delay_second, ramp=40e-12):
     return np.interp(TIME, t, v)
 
 
-def record(rise_delay, fall_delay, q_rise=None, q_fall=None):
+def input_wave(first, second, common=VDD / 2):
+    """A buffered phase at common + first until the input flips at 4.5 ns,
+    then at common + second."""
+    return np.where(TIME < 4.5e-9, common + first, common + second)
+
+
+def record(rise_delay, fall_delay, q_rise=None, q_fall=None, overdrive=1e-3, common=VDD / 2):
+    # b8 is inp of sampler 0 and inn of sampler 8
+    half = overdrive / 2
     return {
         "time": TIME,
         "clk": clock_wave(),
-        "q_rise": output_wave(0, VDD, 0.3e-9, rise_delay) if q_rise is None else q_rise,
-        "q_fall": output_wave(VDD, 0, 0.3e-9, fall_delay) if q_fall is None else q_fall,
+        "ph0": output_wave(0, VDD, 0.3e-9, rise_delay) if q_rise is None else q_rise,
+        "ph8": output_wave(VDD, 0, 0.3e-9, fall_delay) if q_fall is None else q_fall,
+        "xbank.b8": input_wave(-half, +half, common),
+        "xbank.b0": input_wave(+half, -half, common),
         "vdda": np.full_like(TIME, VDD),
     }
+
+
+LOG = "Initial Transient Solution\n--------------------------\nvdda 1.14\n"
 
 
 def write(path, columns):
@@ -87,6 +100,7 @@ def test_first_edge_is_not_measured():
 
 def test_file_round_trip(tmp_path, monkeypatch, capsys):
     write(tmp_path / decision.RECORD, record(0.7e-9, 0.6e-9))
+    (tmp_path / "run.log").write_text(LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert decision.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -132,12 +146,58 @@ def test_single_clock_edge_fails():
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(LOG)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert decision.main() != 0
 
 
+def test_failed_operating_point_fails(tmp_path, monkeypatch):
+    write(tmp_path / decision.RECORD, record(0.7e-9, 0.6e-9))
+    (tmp_path / "run.log").write_text("Warning: Dynamic gmin stepping failed\n" + LOG)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert decision.main() != 0
+
+
+def test_missing_log_fails(tmp_path, monkeypatch):
+    write(tmp_path / decision.RECORD, record(0.7e-9, 0.6e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert decision.main() != 0
+
+
+# ------------------------------------------------------------------------------
+# Overdrive at the input pair
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("overdrive", [2e-3, 0.5e-3, -1e-3])
+def test_wrong_overdrive_fails(overdrive):
+    # twice, half, and the sign swapped
+    with pytest.raises(decision.DecisionError, match="input pair sees"):
+        decision.worst_decision(record(0.8e-9, 0.5e-9, overdrive=overdrive))
+
+
+def test_overdrive_that_does_not_flip_fails():
+    columns = record(0.8e-9, 0.5e-9)
+    columns["xbank.b8"] = np.full_like(TIME, VDD / 2 - 0.5e-3)
+    columns["xbank.b0"] = np.full_like(TIME, VDD / 2 + 0.5e-3)
+    with pytest.raises(decision.DecisionError, match="clock edge 2"):
+        decision.worst_decision(columns)
+
+
+def test_common_mode_away_from_the_crossing_fails():
+    with pytest.raises(decision.DecisionError, match="sits at"):
+        decision.worst_decision(record(0.8e-9, 0.5e-9, common=0.35))
+
+
+def test_missing_input_column_fails():
+    columns = record(0.8e-9, 0.5e-9)
+    del columns["xbank.b0"]
+    with pytest.raises(decision.DecisionError, match="no column"):
+        decision.worst_decision(columns)
+
+
 def test_garbled_value_fails(tmp_path, monkeypatch):
     write(tmp_path / decision.RECORD, record(0.8e-9, 0.5e-9))
+    (tmp_path / "run.log").write_text(LOG)
     lines = (tmp_path / decision.RECORD).read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     (tmp_path / decision.RECORD).write_text("\n".join(lines) + "\n")
@@ -155,7 +215,7 @@ def test_truncated_row_fails(tmp_path):
 
 def test_missing_column_fails():
     columns = record(0.8e-9, 0.5e-9)
-    del columns["q_fall"]
+    del columns["ph8"]
     with pytest.raises(decision.DecisionError, match="no column"):
         decision.worst_decision(columns)
 

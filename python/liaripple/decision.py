@@ -3,18 +3,30 @@
 # ==============================================================================
 
 import os
+import pathlib
 import sys
 
 import numpy as np
 
 from liaripple.records import RecordError, crossings, read_wrdata
+from liaripple.runlog import check_run
 
-RECORD = "decision.dat"
-CLOCK = "clk"
-SUPPLY = "vdda"
-OUTPUTS = {"rise": ("q_rise", True), "fall": ("q_fall", False)}
+RECORD        = "decision.dat"
+CLOCK         = "clk"
+SUPPLY        = "vdda"
 MEASURED_EDGE = 2
-START_BAND = 0.1
+START_BAND    = 0.1
+OVERDRIVE_V   = 1e-3
+OVERDRIVE_TOL = 0.1
+COMMON_BAND   = 0.05
+
+# Samplers 0 and 8 of the bank share their two buffered phases with the
+# inputs swapped, so one edge gives a rising q on ph0 and a falling q on ph8.
+# Each polarity names its output, its inp and inn, and whether q rises.
+OUTPUTS = {
+    "rise": ("ph0", "xbank.b8", "xbank.b0", True),
+    "fall": ("ph8", "xbank.b0", "xbank.b8", False),
+}
 
 
 class DecisionError(RecordError):
@@ -67,6 +79,24 @@ def decision_time(time, clock, output, vdd, rising, edge=MEASURED_EDGE):
     return found[0] - start
 
 
+def check_overdrive(time, clock, inp, inn, vdd, rising):
+    """The input pair must see the opposite overdrive at the first edge and
+    the measured one at the second, each within 10% of 1 mV, about vdda/2."""
+    edges = crossings(time, clock, vdd / 2, +1)
+    if len(edges) < MEASURED_EDGE:
+        raise DecisionError(f"the clock has {len(edges)} rising edges, {MEASURED_EDGE} are needed")
+    sign = 1 if rising else -1
+    for number, (edge, wanted) in enumerate(((edges[0], -sign), (edges[MEASURED_EDGE - 1], sign)), start=1):
+        difference = np.interp(edge, time, inp) - np.interp(edge, time, inn)
+        common = 0.5 * (np.interp(edge, time, inp) + np.interp(edge, time, inn))
+        if abs(difference - wanted * OVERDRIVE_V) > OVERDRIVE_TOL * OVERDRIVE_V:
+            raise DecisionError(f"the input pair sees {difference * 1e3:+.3f} mV at clock edge {number}, "
+                                f"not {wanted * OVERDRIVE_V * 1e3:+.3f} mV")
+        if abs(common - vdd / 2) > COMMON_BAND * vdd:
+            raise DecisionError(f"the input pair sits at {common:.3f} V at clock edge {number}, "
+                                f"not within {COMMON_BAND * vdd:.3f} V of vdda/2")
+
+
 def supply_level(record):
     vdd = column(record, SUPPLY)
     level = float(np.mean(vdd))
@@ -80,7 +110,8 @@ def worst_decision(record):
     clock = column(record, CLOCK)
     vdd = supply_level(record)
     delays = {}
-    for polarity, (name, rising) in OUTPUTS.items():
+    for polarity, (name, inp, inn, rising) in OUTPUTS.items():
+        check_overdrive(time, clock, column(record, inp), column(record, inn), vdd, rising)
         delays[polarity] = decision_time(time, clock, column(record, name), vdd, rising)
     return max(delays.values()), delays
 
@@ -95,6 +126,7 @@ def main():
         print("decision: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
+        check_run(pathlib.Path(folder))
         worst, delays = worst_decision(read_record(os.path.join(folder, RECORD)))
     except RecordError as error:
         print(f"decision: {error}", file=sys.stderr)
