@@ -47,28 +47,25 @@ xcring   c_ictl  c_ifloor  hold
 * One ring stage at its switching point
 * ------------------------------------------------------------------------------
 
-* The bias copy sets the starving voltages and, in .ac, the mirror ratio from
-* ictl to one inverter's path current. The stage under test is biased from
-* noiseless sources set to the copy's voltages, so its noise is its own. Both
-* inverters hold their outputs at mid-supply, one pulling down and one up.
+* The stage is biased by its own bias tree and starving masters. Inverter A
+* pulls o down (a at vdda) and inverter B pulls ob up (ab at vssa), and the
+* two outputs are joined, so the two conducting paths of a transition meet at
+* one node, which the keepers, connected as diodes, hold near the switching
+* point. The next stage and both outputs' wires load that node. The stage has
+* its own ground return, whose current sets the mirror ratio from ictl, and a
+* zero-valued probe current gives the node's impedance.
 ieref    vdda  e_iref  10u
 ieac     0  e_ictl  dc 0 ac 1
 xebias   e_iref  e_ictl  e_ifloor  vdda  0  bias_tree
-xerb     e_ictl  e_ifloor  e_vp  vdda  0  ring_bias
-xeinv    vdda  e_out  e_ictl  e_ifloor  e_vp  vdda  0  ring_inverter
-vesense  e_out  e_mid  0
-vemid    e_mid  0  {vdd / 2}
-
-vdnc     d_vnc  0  0.4
-vdnf     d_vnf  0  0.4
-vdvp     d_vp   0  0.6
-xddown   vdda  d_outn  d_vnc  d_vnf  d_vp  vdda  0  ring_inverter
-xdup     0     d_outp  d_vnc  d_vnf  d_vp  vdda  0  ring_inverter
-vdsn     d_outn  d_mid  0
-vdsp     d_outp  d_mid  0
-vdmid    d_mid  0  {vdd / 2}
-hdn      d_sn  0  vdsn  1meg
-hdp      d_sense  d_sn  vdsp  1meg
+xemaster e_ictl  e_ifloor  e_vp  vdda  0  ring_bias
+vestage  e_ground  0  0
+xestage  vdda  e_ground  e_node  e_node  e_ictl  e_ifloor  e_vp  vdda  e_ground  ring_stage
+xenext   e_node  e_node  e_next  e_nextb  e_ictl  e_ifloor  e_vp  vdda  0  ring_stage
+xewo     e_node   0  cparasitic  c=2f
+xewob    e_node   0  cparasitic  c=2f
+xewn     e_next   0  cparasitic  c=2f
+xewnb    e_nextb  0  cparasitic  c=2f
+ieprobe  0  e_node  dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * Run
@@ -80,19 +77,16 @@ set wr_vecnames
 option sparse
 
 op
-let vnc_level = v(e_ictl)
-let vnf_level = v(e_ifloor)
-let vp_level = v(e_vp)
-alter vdnc dc = vnc_level
-alter vdnf dc = vnf_level
-alter vdvp dc = vp_level
+let ring_node_v = v(e_node)
+let supply_v = v(vdda)
+echo "ring_node_v = $&ring_node_v"
+echo "supply_v = $&supply_v"
 
 ac dec 20 50k 10meg
 let rail_gain = mag(v(a_vg) - v(a_vb))
 let gm = mag(i(vagm)) / mag(v(a_vg) - v(a_vb))
-let mirror_ratio = mag(i(vesense))
-let sense_ohm = mag(0 * frequency + 1.41421356e6)
-wrdata noise_ac.txt rail_gain gm mirror_ratio sense_ohm
+let mirror_ratio = mag(i(vestage))
+wrdata noise_ac.txt rail_gain gm mirror_ratio
 
 noise v(a_vg, a_vb) vrail dec 20 50k 10meg
 setplot noise1
@@ -102,9 +96,16 @@ noise v(c_ictl) vcg dec 20 50k 10meg
 setplot noise3
 wrdata noise_gm.txt inoise_spectrum
 
-noise v(d_sense) vcg dec 20 50k 10meg
+* The stage's share is picked from the per-device densities by the post
+* script, so the bias tree and masters, which the transconductor part
+* already counts at ictl, are left out of the ring part. Some device noise
+* names hold spaces, so the plot is written as an ASCII raw file.
+alter ieac acmag = 0
+alter ieprobe acmag = 1
+noise v(e_node) ieprobe dec 20 50k 10meg 1
 setplot noise5
-wrdata noise_ring.txt onoise_spectrum
+set filetype = ascii
+write noise_ring.raw
 .endc
 
 .end

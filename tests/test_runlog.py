@@ -39,3 +39,11 @@ def test_log_without_operating_point_fails():
 def test_missing_log_fails(tmp_path):
     with pytest.raises(RecordError):
         check_run(tmp_path)
+
+
+def test_operating_point_marker_of_a_bench_without_transient():
+    check_log("ring_node_v = 0.61\nsupply_v = 1.2\n", solved=r"^ring_node_v\s*=")
+    with pytest.raises(RecordError):
+        check_log("supply_v = 1.2\n", solved=r"^ring_node_v\s*=")
+    with pytest.raises(RecordError):
+        check_log("Warning: source stepping failed\nring_node_v = 0.61\n", solved=r"^ring_node_v\s*=")

@@ -20,8 +20,14 @@ FAILURES = (
 )
 
 
-def check_log(text):
-    """Raise RecordError when the log shows a failed or missing operating point."""
+TRANSIENT_START = r"Initial Transient Solution"
+
+
+def check_log(text, solved=TRANSIENT_START):
+    """Raise RecordError when the log shows a failed or missing operating point.
+    solved is a pattern that only a solved operating point prints: the
+    transient's initial solution, or for a bench without a transient a
+    value that the deck prints from its operating point."""
     if not text.strip():
         raise RecordError("the simulation log is empty")
     for pattern in FAILURES:
@@ -29,12 +35,12 @@ def check_log(text):
         if match:
             line = text[:match.start()].count("\n") + 1
             raise RecordError(f"the simulation log shows '{match.group(0)}' at line {line}")
-    if "Initial Transient Solution" not in text:
+    if not re.search(solved, text, flags=re.MULTILINE):
         raise RecordError("the simulation log holds no operating point")
 
 
-def check_run(folder):
+def check_run(folder, solved=TRANSIENT_START):
     path = folder / "run.log"
     if not path.is_file():
         raise RecordError(f"{path} is missing")
-    check_log(path.read_text(errors="replace"))
+    check_log(path.read_text(errors="replace"), solved)
