@@ -9,8 +9,18 @@ export PYTHONPATH := $(CURDIR)/python
 
 COSIM   := build/cosim/liaripple_cosim.vvp
 SNDR_TT := build/signoff/liaripple.sim.sndr/spec/sndr/tt
+RECORD  := $(SNDR_TT)/phase.txt
+IMPORTS := import numpy, scipy, matplotlib, pytest
 
-.PHONY: all deps cosim convert plots tables pytest signoff test clean
+# Runs outside CI, each with its own configuration outside signoff/
+OVERLOAD  := benches/overload.toml
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := input noise tuning decision
+CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/status))
+
+.PHONY: all deps cosim convert plots tables pytest signoff test overload crossings clean
+.DELETE_ON_ERROR:
 
 all: convert plots
 
@@ -18,9 +28,12 @@ all: convert plots
 # Set-up
 # ------------------------------------------------------------------------------
 
+# Only the import check is quiet. A failed install stops make with pip's own
+# message, and the check is repeated after it.
 deps:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
-	  $(PYTHON) -m pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
+	@$(PYTHON) -c "$(IMPORTS)" 2>/dev/null || \
+	  { $(PYTHON) -m pip install --no-cache-dir numpy scipy matplotlib pytest && \
+	    $(PYTHON) -c "$(IMPORTS)"; }
 
 # ------------------------------------------------------------------------------
 # Logic for the transistor runs
@@ -36,11 +49,13 @@ $(COSIM): rtl/liaripple_logic.sv benches/cosim/liaripple_cosim.sv
 # Conversion at typical
 # ------------------------------------------------------------------------------
 
-convert: deps cosim
+convert: $(RECORD)
+
+$(RECORD): $(COSIM) $(CONFIG) benches/sndr.sp $(wildcard cells/*.spice) python/liaripple/sndr.py | deps
 	$(SIGNOFF) sim $(CONFIG) sndr --corner tt --samples 0
 
-plots: deps
-	$(PYTHON) -m liaripple.plots spectrum $(SNDR_TT)/phase.txt doc/plots/spectrum_tt.png
+plots: $(RECORD) | deps
+	$(PYTHON) -m liaripple.plots spectrum $(RECORD) doc/plots/spectrum_tt.png
 
 tables: deps
 	$(PYTHON) -m liaripple.tables
@@ -61,6 +76,28 @@ signoff: deps cosim
 test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+# The ring at zero control current for 20 us, five mismatch seeds at the
+# slow and fast corners, two runs at once. A ring that stops fails the run.
+overload: deps
+	$(SIGNOFF) sim $(OVERLOAD) overload -j 2 --out build/overload
+
+# Each block's shortest bench once at every crossing, two runs at once. The
+# report is written even when a run fails, and make then fails after it.
+crossings: deps cosim
+	@rm -rf build/crossings
+	$(MAKE) -j2 -k $(CROSSING_RUNS); \
+	  $(PYTHON) -m liaripple.crossings build/crossings doc/crossings.rst \
+	    "make crossings" $(CROSSING_BENCHES)
+
+build/crossings/%/status:
+	@mkdir -p $(dir $@)
+	$(SIGNOFF) sim $(CROSSINGS) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+	  -j 1 --out $(dir $@)run > $(dir $@)sim.out 2>&1; echo $$? > $@
 
 clean:
 	rm -rf build
