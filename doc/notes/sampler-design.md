@@ -35,9 +35,9 @@ The clock tree is two inverters (2/4 um, then 10/20 um). The decision testbench 
 
 ## 3 Decision time
 
-The decision testbench clocks one clock tree with sixteen samplers. Two of them have mirrored inputs at vdda/2 with 1 mV of differential overdrive through 15 kOhm, the switching resistance of a minimum phase buffer. The first rising edge decides at the opposite overdrive and sets the SR latch away from its metastable point (the design review, DR8). The input flips while clk is low, and the second edge is measured from the bench's clk node at 50% to q at 50%. The measurement fails when q does not start within 10% of the opposite rail, does not cross, or does not stay.
+The decision testbench simulates the whole bank: its sixteen phase buffers, its clock tree (sampler_clock), its sixteen samplers, output loads and decoupling, on a supply through 0.5 Ohm and a clock through 50 Ohm. Phases p0 and p8 are driven through 23 kOhm, the ring phase's source resistance at the crossing, from levels that the deck takes from the buffers' own DC transfer, so that the buffered phases sit 0.5 mV above and below vdda/2. Samplers 0 and 8 share those two buffered phases with inp and inn swapped, so one edge decides a rising q on ph0 and a falling q on ph8. The other phases sit at the rails through the same resistance. The first rising edge (1 ns) decides at the opposite overdrive and sets the SR latches away from their metastable point (the design review, DR8). The input flips while clk is low, and the second edge (26 ns) is measured from the bank's clk pin at 50% to q at 50%. The measurement fails when the input pair does not see the opposite and then the measured overdrive at the two edges (within 10% of 1 mV, within 5% of the supply from vdda/2), when q does not start within 10% of the opposite rail, does not cross, or does not stay.
 
-The figures below are from the schematic with wire loads, made by `signoff sim signoff/liaripple.toml decision --corner CORNER` with `--at` as listed. The specification's limit is 1.2 ns at the slow corner at 105 C.
+With the buffers' own drive, the bench finds no decision at the slow corner at 105 C, as the note "Sampler decision with the bank's own phase buffers" describes. The figures below are from the previous bench, which drove the input pair of two samplers through 15 kOhm from ideal sources on an ideal supply, loaded the clock tree with fourteen more samplers, and clocked at 1 ns and 6 ns. They were made by `signoff sim signoff/liaripple.toml decision --corner CORNER` with `--at` as listed, on the schematic with wire loads. The specification's limit is 1.2 ns at the slow corner at 105 C.
 
 | Corner | Temperature, supply | Rising q | Falling q | decision_ns | sampler_ua |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures below are from the schematic with wire loads, made by `signoff sim s
 | fast, `--at temp=-40` | -40 C, 1.26 V | 0.570 ns | 0.518 ns | 0.570 | 8.37 |
 | fast, `--at temp=105 --at vdd=1.14` | 105 C, 1.14 V | 0.588 ns | 0.524 ns | 0.588 | 8.25 |
 
-sampler_ua is the mean vdda current of one measured sampler over the second clock period, which contains one change of state.
+sampler_ua is the mean vdda current of one measured sampler over the second clock period, which contains one change of state. The present bench shares one supply among the bank and does not print it.
 
 The slow corner at -40 C takes 1.8 ns at 1 mV, more than the 1.5 ns that the timing budget of the architecture (section 4.5) assumes, but still 0.7 ns ahead of the falling edge at which the logic registers ph. This temperature carries no row.
 
