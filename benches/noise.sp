@@ -96,16 +96,13 @@ noise v(c_ictl) vcg dec 20 50k 10meg
 setplot noise3
 wrdata noise_gm.txt inoise_spectrum
 
-* The stage's share is picked from the per-device densities by the post
-* script, so the bias tree and masters, which the transconductor part
-* already counts at ictl, are left out of the ring part. Some device noise
-* names hold spaces, so the plot is written as an ASCII raw file.
+* The probe's input noise is the node's short-circuit current noise, from
+* the stage, its masters and its bias tree together.
 alter ieac acmag = 0
 alter ieprobe acmag = 1
-noise v(e_node) ieprobe dec 20 50k 10meg 1
+noise v(e_node) ieprobe dec 20 50k 10meg
 setplot noise5
-set filetype = ascii
-write noise_ring.raw
+wrdata noise_ring.txt inoise_spectrum onoise_spectrum
 .endc
 
 .end

@@ -79,74 +79,16 @@ def test_missing_files_fail(tmp_path):
 # Ring stage record
 # ------------------------------------------------------------------------------
 
-STAGE_F = np.logspace(np.log10(5e4), 7, 5)
+def test_one_path_is_half_the_node_in_power():
+    f, density = noise.stage_current_noise(F, np.full_like(F, 2e-12))
+    assert density == pytest.approx(np.full_like(F, np.sqrt(2) * 1e-12), rel=1e-12)
 
 
-def write_raw(path, vectors):
-    """An ngspice ASCII raw file of the given (name, values) pairs."""
-    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
-             f"No. Variables: {len(vectors)}", f"No. Points: {len(STAGE_F)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage-density" for index, (name, _) in enumerate(vectors)]
-    lines.append("Values:")
-    for point in range(len(STAGE_F)):
-        for index, (_, values) in enumerate(vectors):
-            prefix = f" {point}" if index == 0 else ""
-            lines.append(f"{prefix}\t{values[point]:.12e}")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def stage_vectors(stage_v=3e-9, other_v=4e-9, impedance=1e4, devices=12):
-    """Stage devices of stage_v each and one bias device of other_v, with
-    components and a name holding a space, at a node of the given impedance."""
-    one = np.ones_like(STAGE_F)
-    vectors = [("frequency", STAGE_F)]
-    total = devices * stage_v ** 2 + other_v ** 2
-    vectors.append(("inoise_spectrum", np.sqrt(total) / impedance * one))
-    vectors.append(("onoise_spectrum", np.sqrt(total) * one))
-    for index in range(devices):
-        name = f"onoise_n.xestage.x{index}.nsg13_lv_nmos"
-        vectors += [(name, stage_v * one), (name + "_flicker", 0.6 * stage_v * one),
-                    (name + "_flicker", 0.8 * stage_v * one), (name + " thermal noise", 0.1 * one)]
-    vectors.append(("onoise_n.xebias.xnr.nsg13_lv_nmos", other_v * one))
-    return vectors
-
-
-def test_stage_noise_of_one_path(tmp_path):
-    write_raw(tmp_path / "ring.raw", stage_vectors())
-    f, density = noise.stage_current_noise(*noise.read_raw(tmp_path / "ring.raw"))
-    # twelve devices of 3 nV/rtHz through 10 kOhm, halved in power for one path
-    assert density == pytest.approx(np.sqrt(12 * 9e-18 / 2) / 1e4, rel=1e-9)
-    assert f == pytest.approx(STAGE_F)
-
-
-def test_bias_devices_are_left_out(tmp_path):
-    write_raw(tmp_path / "low.raw", stage_vectors(other_v=1e-9))
-    write_raw(tmp_path / "high.raw", stage_vectors(other_v=9e-9))
-    low = noise.stage_current_noise(*noise.read_raw(tmp_path / "low.raw"))[1]
-    high = noise.stage_current_noise(*noise.read_raw(tmp_path / "high.raw"))[1]
-    assert high == pytest.approx(low, rel=1e-9)
-
-
-def test_densities_that_do_not_add_up_fail(tmp_path):
-    vectors = stage_vectors()
-    vectors[2] = ("onoise_spectrum", 2 * vectors[2][1])
-    write_raw(tmp_path / "ring.raw", vectors)
-    with pytest.raises(RecordError, match="add up"):
-        noise.stage_current_noise(*noise.read_raw(tmp_path / "ring.raw"))
-
-
-def test_missing_stage_devices_fail(tmp_path):
-    write_raw(tmp_path / "ring.raw", stage_vectors(devices=3))
-    with pytest.raises(RecordError, match="devices of xestage"):
-        noise.stage_current_noise(*noise.read_raw(tmp_path / "ring.raw"))
-
-
-def test_truncated_raw_fails(tmp_path):
-    write_raw(tmp_path / "ring.raw", stage_vectors())
-    lines = (tmp_path / "ring.raw").read_text().splitlines()
-    (tmp_path / "ring.raw").write_text("\n".join(lines[:-7]) + "\n")
-    with pytest.raises(RecordError, match="values"):
-        noise.read_raw(tmp_path / "ring.raw")
+def test_non_positive_stage_noise_fails():
+    density = np.full_like(F, 2e-12)
+    density[7] = 0
+    with pytest.raises(RecordError):
+        noise.stage_current_noise(F, density)
 
 
 def test_operating_point_at_the_switching_point():

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import pathlib
 import re
 import sys
 
@@ -12,11 +11,8 @@ import numpy as np
 from liaripple.records import RecordError, read_wrdata, run_folder
 from liaripple.runlog import check_run
 
-BAND_HZ     = (0.1e6, 5e6)
-STAGE       = "xestage"
-MIN_DEVICES = 10
-NODE_BAND   = (0.25, 0.75)
-SUM_TOL     = 0.01
+BAND_HZ   = (0.1e6, 5e6)
+NODE_BAND = (0.25, 0.75)
 
 # ngspice has no periodic noise analysis, so the ring enters as the current
 # noise of one starved inverter's conducting path at its switching point. Each
@@ -27,90 +23,26 @@ SUM_TOL     = 0.01
 # transconductor's own output noise.
 #
 # The bench joins one pull-down and one pull-up path at one node, so the
-# stage's own devices give twice the density of one path there. Its bias
-# tree and masters are left out, because the transconductor part counts them
-# at ictl already. The mirror ratio is read from the stage's ground return,
-# which also carries the keepers' tail (an eighth of a path), so the ring
-# part reads about 12% low against a ratio of the path alone.
+# node's current noise is twice that of one path in power. It holds the
+# stage's masters and bias tree too. The PMOS copy and the floor mirrors
+# reach the ring only there, while the centre path and the control master
+# are counted again by the transconductor part, which errs high by a few
+# percent of the ring part. The mirror ratio is read from the stage's ground
+# return, which also carries the keepers' tail (an eighth of a path), so the
+# ring part reads about 12% low against a ratio of the path alone.
 
 
 # ------------------------------------------------------------------------------
-# Ring stage record
+# Ring stage
 # ------------------------------------------------------------------------------
 
-def read_raw(path):
-    """Names and values of an ngspice ASCII raw file of one real plot.
-    Names may hold spaces, and may repeat."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    lines = path.read_text(errors="replace").splitlines()
-    try:
-        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise RecordError(f"{path} is not an ASCII raw file") from None
-    names = []
-    for line in lines[start:start + variables]:
-        fields = line.strip("\n").split("\t")
-        if len(fields) < 3:
-            raise RecordError(f"{path}: garbled variable line '{line}'")
-        names.append(fields[2].lower())
-    numbers = []
-    for line in lines[values:]:
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            numbers.append(float(fields[-1]))
-        except ValueError:
-            raise RecordError(f"{path}: not a number in '{line.strip()}'") from None
-    if points < 2 or len(numbers) != variables * points:
-        raise RecordError(f"{path} holds {len(numbers)} values, {variables * points} expected")
-    data = np.array(numbers).reshape(points, variables)
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: not a number in the record")
-    return names, data
-
-
-def device_totals(names):
-    """Indices of the per-device totals among onoise_ vectors: a device's
-    generators carry its total's name followed by '_' or a space."""
-    devices = [(index, name) for index, name in enumerate(names)
-               if name.startswith("onoise_") and name != "onoise_spectrum"]
-    known = {name for _, name in devices}
-    totals = []
-    for index, name in devices:
-        parts = [name[:cut] for cut in range(len(name)) if name[cut] in "_ "]
-        if not any(part in known for part in parts if part != "onoise"):
-            totals.append((index, name))
-    return totals
-
-
-def stage_current_noise(names, data, stage=STAGE):
-    """(f, A/rtHz) of one conducting path of the stage under test, from the
-    per-device output densities of its own devices and the node impedance."""
-    column = {name: index for index, name in enumerate(names)}
-    for needed in ("frequency", "onoise_spectrum", "inoise_spectrum"):
-        if needed not in column:
-            raise RecordError(f"the ring stage record lacks {needed}")
-    frequency = data[:, column["frequency"]]
-    output = data[:, column["onoise_spectrum"]]
-    current = data[:, column["inoise_spectrum"]]
-    if np.any(output <= 0) or np.any(current <= 0):
-        raise RecordError("the ring stage's noise density is not positive")
-    totals = device_totals(names)
-    everything = np.sum(data[:, [index for index, _ in totals]] ** 2, axis=1)
-    if np.any(np.abs(everything / output ** 2 - 1) > SUM_TOL):
-        raise RecordError("the per-device densities do not add up to the output noise")
-    own = [index for index, name in totals if f".{stage}." in name]
-    if len(own) < MIN_DEVICES:
-        raise RecordError(f"{len(own)} devices of {stage} in the record, {MIN_DEVICES} or more expected")
-    impedance = output / current
-    node = np.sum(data[:, own] ** 2, axis=1) / impedance ** 2
-    return frequency, np.sqrt(node / 2)
+def stage_current_noise(f, node_current):
+    """(f, A/rtHz) of one conducting path, from the short-circuit current
+    noise of the node where a pull-down and a pull-up path meet."""
+    node_current = np.asarray(node_current, dtype=float)
+    if np.any(node_current <= 0) or not np.all(np.isfinite(node_current)):
+        raise RecordError("the ring stage's current noise is not a positive number")
+    return f, node_current / np.sqrt(2)
 
 
 def operating_point(text, supply_name="supply_v", node_name="ring_node_v"):
@@ -201,7 +133,9 @@ def main(environ=os.environ):
             path = folder / f"noise_{part}.txt"
             f, columns = read_wrdata(path)
             spectra[part] = (f, column(columns, "inoise_spectrum", path))
-        ring = stage_current_noise(*read_raw(folder / "noise_ring.raw"))
+        path = folder / "noise_ring.txt"
+        f, columns = read_wrdata(path)
+        ring = stage_current_noise(f, column(columns, "inoise_spectrum", path))
         path = folder / "noise_ac.txt"
         f, columns = read_wrdata(path)
         transfer = (f, column(columns, "rail_gain", path), column(columns, "gm", path),
