@@ -18,12 +18,16 @@ Two scratch variants of the bench, run with a copy of the configuration in build
 
 With the differential cut to about 0.25 mV and the pair near threshold, the sampler keeps its previous state at 1 mV, and from the metastable start it resolves against the input. Both are a memory larger than the overdrive that remains after the kick.
 
+At the fast corner (ff, 1.26 V, 105 C) the same bench decides, in 1.044 ns for rising q and 0.988 ns for falling q (`signoff sim signoff/liaripple.toml decision --corner fast --out build/dec_fast`), against 0.488 ns on the previous bench. The buffered phases fall from 0.63 V to 0.30 V there as well. Once regeneration starts, the two samplers' kickback drives the two buffered phases apart by tens of millivolts, in the direction of the decision.
+
+A scratch copy of the bank with every phase buffer four times wider (wn = 0.6 um, wp = 1.2 um), run by the same bench at the slow corner at 105 C, decides both polarities, but in 2.505 ns (rising q) and 2.389 ns (falling q). The buffered phases still fall from 0.57 V to 0.39 V. A stronger buffer alone therefore does not meet the limit of 1.2 ns, and it also loads the ring four times more.
+
 ## 3 Fix
 
-Not made here, because the sampler and the bank are being redesigned. The buffered phase needs a lower impedance at the crossing, or the input pair less charge per edge. Candidates, none of them simulated yet:
+Not made here, because the sampler and the bank are being redesigned. The common-mode drop of the input pair's gates when the tail turns on must shrink, and the buffered phase needs a lower impedance at the crossing. Candidates, none of them simulated yet except as stated above:
 
-- A second, larger inverter after each minimum phase buffer (for example wn = 0.6 um, wp = 1.2 um), which keeps the ring's load and cuts the impedance on the sampler side by about four. The buffers then no longer invert, so inp and inn swap in the bank.
-- A smaller input pair (for example 2 um in place of 4 um), which halves the kick, at the price of offset and speed.
+- A smaller input pair (for example 2 um in place of 4 um), which halves the charge that the tail step pulls through the gates, at the price of offset and speed.
+- A second, larger inverter after each minimum phase buffer, which keeps the ring's load and lowers the impedance on the sampler side. The buffers then no longer invert, so inp and inn swap in the bank. The scratch run above bounds what the lower impedance gives by itself.
 - Cross-coupled neutralisation capacitors from each buffered phase to the other side's drain, which cancel the differential part of the kick but not the common-mode drop.
 
 The decision row stays failing until one of them is in the bank, and the bench keeps the real buffer drive.
