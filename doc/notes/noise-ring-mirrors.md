@@ -6,7 +6,7 @@ The noise bench biased its ring inverters from ideal sources set to the bias cop
 
 ## 2 Cause
 
-The starving PMOS of the stage and its keepers' head take their gate from the PMOS copy (vp), and the floor devices from the floor master. Their noise reaches the ring only there, and the transconductor part, which reads the noise at ictl, does not see it. At 1 MHz the per-device densities of the stage's node put 49% of the power in the stage's own devices, 24% in the copy's diode (xCC), 17% in the copy's control device (xYC), and 4% and 3% in the copy's floor device and the floor master.
+The starving PMOS of the stage and its keepers' head take their gate from the PMOS copy (vp), and the floor devices from the floor master. Their noise reaches the ring only there, and the transconductor part, which reads the noise at ictl, does not see it. At 1 MHz the per-device densities of the stage's node (a variant of the deck that also wrote every device's density, run at tt into build/noise_new) put 49% of the power in the stage's own devices, 24% in the copy's diode (xCC), 17% in the copy's control device (xYC), and 4% and 3% in the copy's floor device and the floor master.
 
 ## 3 Fix
 
