@@ -73,3 +73,39 @@ def test_zero_transconductance_fails():
 def test_missing_files_fail(tmp_path):
     assert noise.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
     assert noise.main({}) == 1
+
+
+# ------------------------------------------------------------------------------
+# Ring stage record
+# ------------------------------------------------------------------------------
+
+def test_one_path_is_half_the_node_in_power():
+    f, density = noise.stage_current_noise(F, np.full_like(F, 2e-12))
+    assert density == pytest.approx(np.full_like(F, np.sqrt(2) * 1e-12), rel=1e-12)
+
+
+def test_non_positive_stage_noise_fails():
+    density = np.full_like(F, 2e-12)
+    density[7] = 0
+    with pytest.raises(RecordError):
+        noise.stage_current_noise(F, density)
+
+
+def test_operating_point_at_the_switching_point():
+    assert noise.operating_point("ring_node_v = 0.61\nsupply_v = 1.2\n") == (0.61, 1.2)
+
+
+@pytest.mark.parametrize("text", ["ring_node_v = 0.05\nsupply_v = 1.2\n",
+                                  "ring_node_v = 1.15\nsupply_v = 1.2\n",
+                                  "supply_v = 1.2\n",
+                                  "ring_node_v = nan?\nsupply_v = 1.2\n"])
+def test_operating_point_away_from_the_switching_point_fails(text):
+    with pytest.raises(RecordError):
+        noise.operating_point(text)
+
+
+def test_failed_operating_point_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nring_node_v = 0.6\nsupply_v = 1.2\n")
+    assert noise.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    assert noise.main({"SIGNOFF_DIR": str(tmp_path)}) == 1

@@ -3,13 +3,16 @@
 # ==============================================================================
 
 import os
+import re
 import sys
 
 import numpy as np
 
 from liaripple.records import RecordError, read_wrdata, run_folder
+from liaripple.runlog import check_run
 
-BAND_HZ = (0.1e6, 5e6)
+BAND_HZ   = (0.1e6, 5e6)
+NODE_BAND = (0.25, 0.75)
 
 # ngspice has no periodic noise analysis, so the ring enters as the current
 # noise of one starved inverter's conducting path at its switching point. Each
@@ -18,6 +21,47 @@ BAND_HZ = (0.1e6, 5e6)
 # a current noise S_i on the starving current itself. Referred through the
 # mirror ratio to ictl, it is divided by the transconductance like the
 # transconductor's own output noise.
+#
+# The bench joins one pull-down and one pull-up path at one node, so the
+# node's current noise is twice that of one path in power. It holds the
+# stage's masters and bias tree too. The PMOS copy and the floor mirrors
+# reach the ring only there, while the centre path and the control master
+# are counted again by the transconductor part, which errs high by a few
+# percent of the ring part. The mirror ratio is read from the stage's ground
+# return, which also carries the keepers' tail (an eighth of a path), so the
+# ring part reads about 12% low against a ratio of the path alone.
+
+
+# ------------------------------------------------------------------------------
+# Ring stage
+# ------------------------------------------------------------------------------
+
+def stage_current_noise(f, node_current):
+    """(f, A/rtHz) of one conducting path, from the short-circuit current
+    noise of the node where a pull-down and a pull-up path meet."""
+    node_current = np.asarray(node_current, dtype=float)
+    if np.any(node_current <= 0) or not np.all(np.isfinite(node_current)):
+        raise RecordError("the ring stage's current noise is not a positive number")
+    return f, node_current / np.sqrt(2)
+
+
+def operating_point(text, supply_name="supply_v", node_name="ring_node_v"):
+    """The ring node and supply that the deck prints from its operating point.
+    The node must sit near the switching point."""
+    values = {}
+    for name in (supply_name, node_name):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", text, flags=re.MULTILINE)
+        if not match:
+            raise RecordError(f"the simulation log lacks {name}")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise RecordError(f"the simulation log's {name} is not a number") from None
+    low, high = (share * values[supply_name] for share in NODE_BAND)
+    if not low <= values[node_name] <= high:
+        raise RecordError(f"the ring stage's node sits at {values[node_name]:.3f} V, "
+                          f"outside {low:.3f} to {high:.3f} V, not at its switching point")
+    return values[node_name], values[supply_name]
 
 
 # ------------------------------------------------------------------------------
@@ -82,18 +126,20 @@ def column(columns, name, path):
 def main(environ=os.environ):
     try:
         folder = run_folder(environ)
+        check_run(folder, solved=r"^ring_node_v\s*=")
+        operating_point((folder / "run.log").read_text(errors="replace"))
         spectra = {}
-        for part, vector in (("input", "inoise_spectrum"), ("gm", "inoise_spectrum"),
-                             ("ring", "onoise_spectrum")):
+        for part in ("input", "gm"):
             path = folder / f"noise_{part}.txt"
             f, columns = read_wrdata(path)
-            spectra[part] = (f, column(columns, vector, path))
+            spectra[part] = (f, column(columns, "inoise_spectrum", path))
+        path = folder / "noise_ring.txt"
+        f, columns = read_wrdata(path)
+        ring = stage_current_noise(f, column(columns, "inoise_spectrum", path))
         path = folder / "noise_ac.txt"
         f, columns = read_wrdata(path)
         transfer = (f, column(columns, "rail_gain", path), column(columns, "gm", path),
                     column(columns, "mirror_ratio", path))
-        ring_f, ring_v = spectra["ring"]
-        ring = (ring_f, ring_v / column(columns, "sense_ohm", path)[0])
         parts, factors = estimate(spectra["input"], spectra["gm"], ring, transfer)
     except RecordError as error:
         print(f"noise: {error}", file=sys.stderr)
