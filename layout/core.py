@@ -400,24 +400,24 @@ XAB = 3.5
 
 def stage():
     nrow = [
-        (nmos("4.26u", "0.26u"), "sn_a", "vnc", "vssa"),
-        (nmos("3.25u", "0.26u"), "sn_a", "vnf", "vssa"),
+        (nmos("6.4u", "0.26u"), "sn_a", "vnc", "vssa"),
+        (nmos("4.88u", "0.26u"), "sn_a", "vnf", "vssa"),
         (nmos("4u", "0.13u", 2), "o", "a", "sn_a"),
         (nmos("4u", "0.13u", 2), "ob", "ab", "sn_b"),
-        (nmos("3.25u", "0.26u"), "sn_b", "vnf", "vssa"),
-        (nmos("4.26u", "0.26u"), "sn_b", "vnc", "vssa"),
+        (nmos("4.88u", "0.26u"), "sn_b", "vnf", "vssa"),
+        (nmos("6.4u", "0.26u"), "sn_b", "vnc", "vssa"),
         (nmos("0.3u", "0.13u"), "o", "ob", "kn"),
-        (nmos("0.53u", "0.26u"), "kn", "vnc", "vssa"),
-        (nmos("0.41u", "0.26u"), "kn", "vnf", "vssa"),
+        (nmos("0.8u", "0.26u"), "kn", "vnc", "vssa"),
+        (nmos("0.61u", "0.26u"), "kn", "vnf", "vssa"),
         (nmos("0.3u", "0.13u"), "ob", "o", "kn"),
     ]
     prow = [
-        (pmos("3.7u", "0.26u"), "sp_a", "vp", "vdda"),
+        (pmos("5.56u", "0.26u"), "sp_a", "vp", "vdda"),
         (pmos("8u", "0.13u", 4), "o", "a", "sp_a"),
         (pmos("8u", "0.13u", 4), "ob", "ab", "sp_b"),
-        (pmos("3.7u", "0.26u"), "sp_b", "vp", "vdda"),
+        (pmos("5.56u", "0.26u"), "sp_b", "vp", "vdda"),
         (pmos("0.5u", "0.13u"), "o", "ob", "kp"),
-        (pmos("0.46u", "0.26u"), "kp", "vp", "vdda"),
+        (pmos("0.7u", "0.26u"), "kp", "vp", "vdda"),
         (pmos("0.5u", "0.13u"), "ob", "o", "kp"),
     ]
     # Lanes nearest the devices first. o and ob never lie side by side, nor
@@ -441,18 +441,19 @@ def stage():
 
 def bias():
     nrow = [
-        (nmos("4u", "0.26u"), "ictl", "ictl", "vssa"),
+        (nmos("6u", "0.26u"), "ictl", "ictl", "smc"),
+        (device("rppd", w="4u", l="2.3u", b="0"), "smc", "vssa"),
         (nmos("0.5u", "0.26u"), "ifloor", "ifloor", "vssa"),
-        (nmos("4u", "0.26u"), "vp", "ictl", "vssa"),
-        (nmos("2u", "0.26u"), "vp", "ifloor", "vssa"),
-        (device("rppd", w="1u", l="3.85u", b="0"), "vdda", "scc"),
+        (nmos("6u", "0.26u"), "vp", "ictl", "vssa"),
+        (nmos("3u", "0.26u"), "vp", "ifloor", "vssa"),
+        (device("rppd", w="1u", l="2.57u", b="0"), "vdda", "scc"),
     ]
     prow = [
-        (pmos("4u", "0.26u"), "vp", "vp", "scc"),
+        (pmos("6u", "0.26u"), "vp", "vp", "scc"),
     ]
     orders = {
-        "ng":  ["ictl", "ifloor", "scc"],
-        "nsd": ["ictl", "ifloor", "vp", "vdda", "vssa"],
+        "ng":  ["ictl", "ifloor", "scc", "vssa"],
+        "nsd": ["smc", "ictl", "ifloor", "vp", "vdda", "vssa"],
         "psd": ["vp", "scc", "vdda"],
         "pg":  ["vp"],
     }
