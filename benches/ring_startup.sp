@@ -4,7 +4,7 @@
 * ring_startup.sp : ring alone, bench currents, phase buffers as load
 * ==============================================================================
 
-* The ring is fed with the bias tree's nominal currents (sixteen 1 uA units
+* The ring is fed with the bias tree's nominal currents (24 units of 1 uA
 * into ictl, one into ifloor) from Norton sources that come up with the
 * supply, and each phase drives one phase buffer of the sampler bank. en
 * rises 30 ns after the ramp, as in the converter's start-up sequence.
@@ -27,7 +27,7 @@ rdd    vsup   vdda   0.5
 * Bench currents, Norton sources
 * ------------------------------------------------------------------------------
 
-ictl   vdda   ictl   pwl(0 0 {ramp} 16u)
+ictl   vdda   ictl   pwl(0 0 {ramp} 24u)
 rctl   vdda   ictl   10meg
 iflr   vdda   ifloor pwl(0 0 {ramp} 1u)
 rflr   vdda   ifloor 10meg

@@ -14,10 +14,10 @@ PERIOD = 12.5e-9
 T = np.arange(0, 180e-9, 10e-12)
 
 
-def phase(t, start, offset=0.0, swing=1.0, stop=None):
-    """Low until start, then a sharp 80 MHz square wave whose first edge is a
-    rise at start + offset; mid-rail again after stop."""
-    wave = 0.5 + 0.5 * swing * np.tanh(40 * np.sin(2 * np.pi * (t - start - offset) / PERIOD))
+def phase(t, start, offset=0.0, swing=1.0, stop=None, period=PERIOD):
+    """Low until start, then a sharp square wave (80 MHz by default) whose
+    first edge is a rise at start + offset; mid-rail again after stop."""
+    wave = 0.5 + 0.5 * swing * np.tanh(40 * np.sin(2 * np.pi * (t - start - offset) / period))
     wave = np.where(t < start + offset, 0.0, wave)
     if stop is not None:
         wave = np.where(t > stop, 0.5, wave)
@@ -88,6 +88,25 @@ def test_garbled_record_fails(tmp_path):
     assert ring_startup.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
 
 
+@pytest.mark.parametrize("period", [12.5e-9, 6.25e-9])
+def test_frequency_known_answer(period):
+    rate = ring_startup.frequency(T, record([60e-9] * 16, period=period))
+    assert rate == pytest.approx(1 / period, rel=2e-3)
+
+
+def test_frequency_of_a_ring_that_stalls_fails():
+    with pytest.raises(RecordError):
+        ring_startup.frequency(T, record([60e-9] * 16, stop=120e-9))
+
+
+def test_frequency_needs_edges_after_start_up():
+    # p5 starts fast and late, which leaves p0 three rising edges after it.
+    columns = record([30e-9] * 16)
+    columns["p5"] = phase(T, 140e-9, period=4e-9)
+    with pytest.raises(RecordError, match="rising edges"):
+        ring_startup.frequency(T, columns)
+
+
 def test_written_record_gives_the_figure(tmp_path, capsys):
     columns = record([60e-9] * 16)
     names = ["vdda"] + [f"p{k}" for k in range(16)]
@@ -96,5 +115,6 @@ def test_written_record_gives_the_figure(tmp_path, capsys):
     (tmp_path / "ring_startup.txt").write_text("\n".join(lines) + "\n")
     (tmp_path / "run.log").write_text("Initial Transient Solution\n")
     assert ring_startup.main({"SIGNOFF_DIR": str(tmp_path)}) == 0
-    figure = float(capsys.readouterr().out.split("=")[1])
-    assert figure == pytest.approx(40.0, abs=0.3)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["startup_ns"]) == pytest.approx(40.0, abs=0.3)
+    assert float(figures["frequency_mhz"]) == pytest.approx(80.0, rel=2e-3)

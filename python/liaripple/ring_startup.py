@@ -98,17 +98,40 @@ def startup(t, columns):
     return onsets[latest] - begin, latest
 
 
+# ------------------------------------------------------------------------------
+# Frequency
+# ------------------------------------------------------------------------------
+
+def frequency(t, columns, phase="p0"):
+    """Mean frequency of one phase over its rising full-swing edges once
+    every phase swings fully."""
+    delay, _ = startup(t, columns)
+    supply = columns["vdda"]
+    begin = ramp_end(t, supply) + delay
+    after = t >= begin
+    low, high = LOW_SHARE * supply[-1], HIGH_SHARE * supply[-1]
+    times, x = t[after], columns[phase][after]
+    edges = full_swing_edges(times, x, low, high)
+    samples = np.minimum(np.searchsorted(times, edges), len(times) - 1)
+    rising = edges[x[samples] >= high]
+    if len(rising) < MIN_EDGES // 2:
+        raise RecordError(f"{phase} has fewer than {MIN_EDGES // 2} rising edges after start-up")
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
 def main(environ=os.environ):
     try:
         folder = run_folder(environ)
         check_run(folder)
         t, columns = read_wrdata(folder / "ring_startup.txt")
         value, latest = startup(t, columns)
+        rate = frequency(t, columns)
     except RecordError as error:
         print(f"ring_startup: {error}", file=sys.stderr)
         return 1
     print(f"ring_startup: {latest} is the last phase at full swing", file=sys.stderr)
     print(f"startup_ns = {value * 1e9:.4f}")
+    print(f"frequency_mhz = {rate / 1e6:.3f}")
     return 0
 
 
