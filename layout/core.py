@@ -205,13 +205,13 @@ class Block:
     "right"), and balance lists pairs of nets whose lanes are made equal."""
 
     def __init__(self, name, nrow, prow, columns, orders, face=(), spans=None,
-                 pmos_offset=0.0, balance=()):
+                 pmos_offset=0.0, balance=(), flush=False):
         self.cell = gdstk.Cell(name)
         self.balance = balance
         spans = dict(spans or {})
         self.lanes = {}
-        nplace = self._place_row(nrow, DEVICE_GAP)
-        pplace = self._place_row(prow, DEVICE_GAP)
+        nplace = self._place_row(nrow, DEVICE_GAP, flush)
+        pplace = self._place_row(prow, DEVICE_GAP, flush)
         inner = max(p[-1][1] + p[-1][0].right for p in (nplace, pplace) if p)
         self.width = snap(inner + 2 * (RING + INSET))
         self.columns = {net: (x if x >= 0 else self.width + x) for net, x in columns.items()}
@@ -229,10 +229,10 @@ class Block:
         y = RING
         ng_nets = orders["ng"]
         gate_lanes = [y + MARGIN + k * LANE_PITCH for k in range(len(ng_nets))]
-        drop = max(-d.gate[1] for d, _, _ in nplace)
+        drop = max(-d.gate[1] for d, _, _, _ in nplace)
         y_n = snap(gate_lanes[-1] + MARGIN + drop)
         nsd_nets = orders["nsd"]
-        top = max(d.height for d, _, _ in nplace)
+        top = max(d.height for d, _, _, _ in nplace)
         sd_lanes = [y_n + top + MARGIN + k * LANE_PITCH for k in range(len(nsd_nets))]
         self._row(nplace, x_start, y_n, False)
         self._channel("ng", ng_nets, list(reversed(gate_lanes)), self._terms(nplace, x_start, y_n, False, "g"), spans)
@@ -245,9 +245,9 @@ class Block:
         ntap_bottom = nwell_bottom + 0.4
         psd_nets = orders["psd"]
         psd_lanes = [ntap_bottom + RING + MARGIN + k * LANE_PITCH for k in range(len(psd_nets))]
-        ptop = max(d.height for d, _, _ in pplace)
+        ptop = max(d.height for d, _, _, _ in pplace)
         y_p = snap(psd_lanes[-1] + MARGIN + ptop)
-        rise = max(-d.gate[1] for d, _, _ in pplace)
+        rise = max(-d.gate[1] for d, _, _, _ in pplace)
         pg_nets = orders["pg"]
         pg_lanes = [y_p + rise + MARGIN + k * LANE_PITCH for k in range(len(pg_nets))]
         xp = x_start + pmos_offset
@@ -258,7 +258,7 @@ class Block:
         self._ring(ntap_bottom, ntap_top, ptap=False)
         self.height = snap(ntap_top + 0.4)
         box(self.cell, NWELL, -0.4, nwell_bottom, w + 0.4, self.height)
-        xs = [xp + x + d.left for d, x, _ in pplace] + [xp + x + d.right for d, x, _ in pplace]
+        xs = [xp + x + d.left for d, x, _, _ in pplace] + [xp + x + d.right for d, x, _, _ in pplace]
         box(self.cell, PSD, min(xs) - 0.3, y_p - ptop - 0.35, max(xs) + 0.3, y_p + rise + 0.2)
 
         # supplies onto the tap rings
@@ -283,27 +283,33 @@ class Block:
             if len(shared) > 1 and net not in self.columns and net not in spans:
                 raise RuntimeError(f"{name}: {net} in {shared} has no column")
 
-    def _place_row(self, devices, gap):
+    def _place_row(self, devices, gap, flush):
+        """Devices left to right, each with its x and its shift towards the
+        source/drain channel (flush: terminals level with the tallest)."""
         placed, x = [], 0.0
+        top = max(entry[0].height for entry in devices) if devices else 0.0
         for entry in devices:
             model, nets = entry[0], entry[1:]
             offset = x - model.left
-            placed.append((model, snap(offset), nets))
+            shift = snap(top - model.height) if flush else 0.0
+            placed.append((model, snap(offset), nets, shift))
             x = offset + model.right + (gap + 0.2 if model.kind == "rppd" else gap)
         return placed
 
     def _row(self, placed, x0, y0, mirror):
-        for model, x, _ in placed:
-            ref = gdstk.Reference(model.cell, (snap(x0 + x), snap(y0)), x_reflection=mirror)
+        sign = -1 if mirror else 1
+        for model, x, _, shift in placed:
+            ref = gdstk.Reference(model.cell, (snap(x0 + x), snap(y0 + sign * shift)), x_reflection=mirror)
             self.cell.add(ref)
 
     def _terms(self, placed, x0, y0, mirror, kind):
         sign = -1 if mirror else 1
         terms = []
-        for model, x, nets in placed:
+        for model, x, nets, shift in placed:
+            y = y0 + sign * shift
             if kind == "g":
                 xg, yg = model.gate
-                terms.append((nets[1], x0 + x + xg, y0 + sign * yg))
+                terms.append((nets[1], x0 + x + xg, y + sign * yg))
             else:
                 if model.kind == "rppd":
                     strip_nets = [nets[0]]
@@ -311,7 +317,7 @@ class Block:
                     drain, source = nets[0], nets[2]
                     strip_nets = [source if k % 2 == 0 else drain for k in range(len(model.strips))]
                 for net, (xs, ys) in zip(strip_nets, model.strips):
-                    terms.append((net, x0 + x + xs, y0 + sign * ys))
+                    terms.append((net, x0 + x + xs, y + sign * ys))
         return terms
 
     def _channel(self, channel, nets, lane_ys, terms, spans):
@@ -432,7 +438,7 @@ def stage():
     columns = {"a": XA, "ab": XAB, "o": -XA, "ob": -XAB}
     spans = {net: "sides" for net in ("vnc", "vnf", "vssa", "vdda", "vp")}
     return Block("ring_stage", nrow, prow, columns, orders, face=("a", "ab", "o", "ob"),
-                 spans=spans, pmos_offset=1.5, balance=(("a", "ab"), ("o", "ob")))
+                 spans=spans, pmos_offset=1.5, balance=(("a", "ab"), ("o", "ob")), flush=True)
 
 
 # ------------------------------------------------------------------------------
