@@ -202,7 +202,9 @@ class Block:
     bottom). columns maps a net to its column's x (negative from the right
     side), face lists the nets whose columns run to the top edge, spans
     maps a net to the sides its lanes must reach ("sides", "left" or
-    "right"), and balance lists pairs of nets whose lanes are made equal."""
+    "right"), balance lists pairs of nets whose lanes are made equal, and
+    flush raises every device's source/drain contacts to the level of the
+    tallest device in its row."""
 
     def __init__(self, name, nrow, prow, columns, orders, face=(), spans=None,
                  pmos_offset=0.0, balance=(), flush=False):
@@ -285,7 +287,7 @@ class Block:
 
     def _place_row(self, devices, gap, flush):
         """Devices left to right, each with its x and its shift towards the
-        source/drain channel (flush: terminals level with the tallest)."""
+        source/drain channel."""
         placed, x = [], 0.0
         top = max(entry[0].height for entry in devices) if devices else 0.0
         for entry in devices:
