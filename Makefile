@@ -8,6 +8,7 @@ CONFIG  := signoff/liaripple.toml
 export PYTHONPATH := $(CURDIR)/python
 
 COSIM   := build/cosim/liaripple_cosim.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RING    := build/gds/ring.gds
 SNDR_TT := build/signoff/liaripple.sim.sndr/spec/sndr/tt
 RECORD  := $(SNDR_TT)/phase.txt
@@ -88,9 +89,22 @@ tables: deps
 pytest: deps cosim
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/ is signed off whole. They run side by side,
+# so that the drawn cells' short runs fill the cores that the converter's long
+# runs leave idle, and each log is printed once all have ended.
 signoff: deps cosim layout
-	$(SIGNOFF) run signoff/ring.toml
-	$(SIGNOFF) run $(CONFIG)
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in liaripple) cores=5;; transconductor) cores=2;; *) cores=1;; esac; \
+	  ( $(SIGNOFF) run $$config -j $$cores > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 	@echo "== signoff/pending"

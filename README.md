@@ -2,25 +2,27 @@
 
 liaripple is a supply-ripple monitor ADC on IHP SG13G2. It turns the ripple on a microcontroller's 1.2 V digital core
 rail into a first-order noise-shaped code stream at 200 MS/s. The rail is AC-coupled onto a source-degenerated PMOS
-transconductor whose signal current starves an eight-stage pseudo-differential ring oscillator near 80 MHz. Sixteen
-StrongARM samplers capture the ring's sixteen phases on every clock, and the logic decodes them, unwraps them into an
-absolute phase and takes the first difference. The residual phase carries from one sample to the next, so the
-quantisation noise is shaped by (1 - z^-1).
+transconductor. Its signal current meets the bias tree's centre current at a summing node held by a common-gate
+device, and the sum starves an eight-stage pseudo-differential ring oscillator near 95 MHz. Sixteen StrongARM
+samplers capture the ring's sixteen phases on every clock, and the logic decodes them, unwraps them into an absolute
+phase and takes the first difference. The residual phase carries from one sample to the next, so the quantisation
+noise is shaped by (1 - z^-1).
 
 ```
  vdda ── R_top ──┬── R_bot ── vssa      rppd divider, vb = vdda/4
                  vb
  rail ── C_in ── vg ── R_b ── vb        cap_cmim and rhigh, settle switch across R_b while en is low
 
- vg ──► main PMOS ───┐
-                     ├── i_sig = i_main - i_dummy
- vb ──► dummy PMOS ──┘          │
- iref ──► bias_tree ── i_centre ─(+)── ictl ──► ring, 8 pseudo-differential stages
-                  └─── i_floor ──────────────►  (stage 1 held apart while en is low)
+ vg ──► main PMOS ──────┐
+                        isum ── common gate (vcas) ── ictl ──► ring, 8 pseudo-differential stages
+ vb ──► dummy PMOS ── NMOS mirror ──┘   │                       (stage 1 held apart while en is low)
+            └── replica diode sets vcas, so isum sits at the mirror's diode voltage
+ iref ──► bias_tree ── i_centre ──► isum
+                  └─── i_floor ─────────────────────────────►  ring floor
                                                   │ p[15:0]
                            clk ──► sampler_bank, 16 phase buffers, StrongARM + SR latch
                                                   │ ph[15:0]
-                           clk ──► liaripple_logic: decode, unwrap, difference ──► code, phase
+                           clk ──► liaripple_logic: decode, unwrap, difference ──► code, phase, rejected, valid
 ```
 
 ## 1 Results
