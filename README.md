@@ -70,23 +70,35 @@ draws 0.75 mA from vdda.
 
 ## 2 Use
 
-`make` builds the logic for the transistor runs, converts the test tone at the typical corner and writes the spectrum
-plot doc/plots/spectrum_tt.png. `make test` runs the unit tests, then `signoff run signoff/liaripple.toml`, then
-prints signoff/pending. Both install the Python packages they import (numpy, scipy, matplotlib, pytest) where they
-are missing. CI runs `bash .ci/run`, which calls `make test`.
+`make` builds the logic for the transistor runs, draws the core, converts the test tone at the typical corner and
+writes the spectrum plot doc/plots/spectrum_tt.png. `make test` runs the unit tests, then `signoff run` on every
+configuration in signoff/ (the converter, the drawn ring and the drawn transconductor, side by side), then prints
+signoff/pending. `make layout` draws the ring and the transconductor into build/gds/ with the gdstk scripts under
+layout/ and the kit's PCells, and `make layout-plot` renews the layout pictures. The targets install the Python
+packages they import (numpy, scipy, matplotlib, pytest, and gdstk for the layout's Python) where they are missing.
+CI runs `bash .ci/run`, which calls `make test`.
 
-The project needs these tools of the machine: ngspice 45 with its d_cosim and Icarus (ivlng) libraries, Icarus Verilog,
-the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from
-`signoff run` is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
+Two runs stay outside CI, each with its own configuration under benches/. `make overload` holds the ring at zero
+control current for 20 us with five mismatch seeds at the slow and fast corners (the keepers' overload case, DR9).
+`make crossings` runs each block's shortest bench at the five crossings of the specification's ranges and writes
+doc/crossings.rst.
+
+The project needs these tools of the machine: ngspice 45 with its d_cosim and Icarus (ivlng) libraries, Icarus
+Verilog, Yosys, KLayout with the klayout module of $PYTHON_EXE, Magic and Netgen (through `signoff`), the IHP SG13G2
+kit under PDK_ROOT, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
 
 ## 3 Layout of the repository
+
+The folders hold the following.
 
 | Folder | Content |
 |---|---|
 | cells/ | one block a file (ripple_input, transconductor, bias_tree, ring, sampler), the sampler bank and the top netlist |
-| benches/ | plain ngspice decks, one per bench that the limits name, and the logic's d_cosim top |
+| benches/ | plain ngspice decks, one per bench that the limits name, the logic's d_cosim top, and the configurations of the runs outside CI |
+| layout/ | the gdstk scripts that draw the ring and the transconductor from the kit's PCells, and the picture script |
 | rtl/ | synthesisable SystemVerilog of the logic |
 | python/liaripple/ | measurements, sizing tables and plots |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and pending |
+| signoff/ | the sign-off configurations, the copies of the locked limits, and pending |
 | tests/ | unit tests, generated cases (cases/), planted faults (faults/) |
 | doc/ | design review record, sizing tables, notes on design failures, plots |
