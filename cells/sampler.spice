@@ -9,12 +9,20 @@
 * ------------------------------------------------------------------------------
 
 * The input pair is NMOS. At 0.52 V of gate-source voltage (the 0.57 V
-* crossing less the tail drop and kickback) it carries 2 times the PMOS
-* current per width and 2.4 times its fT at ss -40 C, and 1.5 times the
-* current at ss 105 C. Evaluation on clk high then needs no inverted clock.
+* crossing less the tail drop) it carries 2 times the PMOS current per width
+* and 2.4 times its fT at ss -40 C, and 1.5 times the current at ss 105 C.
+* Evaluation on clk high then needs no inverted clock.
 xm0  tail clk  vssa vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ tail switch, 10 mV drop in evaluation
-xm1  xm   inp  tail vssa sg13_lv_nmos w=4u    l=0.13u ng=4 $ input pair, gm/ID 26 at ss -40 C, 3u and 6u slower
-xm2  xp   inn  tail vssa sg13_lv_nmos w=4u    l=0.13u ng=4 $ matched to xm1
+xm1  xm   inp  tail vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ input pair, half the kick of 4u on a minimum buffer
+xm2  xp   inn  tail vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ matched to xm1
+
+* kick compensation
+* The inputs hang on minimum phase buffers of about 350 kOhm at ss 105 C. Each gate gets
+* a copy of the input device with drain and source on clk, so the channel
+* that forms in the pair when the tail falls vanishes in the copy as clk
+* rises, and the gate's common mode holds.
+xm23 clk  inp  clk  vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ equal to xm1, channel charge tracks it over corners
+xm24 clk  inn  clk  vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ matched to xm23
 xm3  outm outp xm   vssa sg13_lv_nmos w=0.6u  l=0.13u ng=1 $ NMOS latch, small so the pair slews outm fast
 xm4  outp outm xp   vssa sg13_lv_nmos w=0.6u  l=0.13u ng=1 $ matched to xm3
 xm5  outm outp vdda vdda sg13_lv_pmos w=0.6u  l=0.13u ng=1 $ PMOS latch, equal to the NMOS for the 0.6 V crossover
@@ -25,6 +33,11 @@ xm7  outm clk  vdda vdda sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ resets about 5 fF i
 xm8  outp clk  vdda vdda sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ matched to xm7
 xm9  xm   clk  vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, clears 0.2 mV of memory at ff
 xm10 xp   clk  vdda vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 $ matched to xm9
+
+* The tail is held at vdda in precharge. Left floating, it creeps up through
+* the pair for tens of ns, and the kick then depends on the time since the
+* last decision, which the copies cannot follow.
+xm25 tail clk  vdda vdda sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ charges the tail's 5 fF within the 2.5 ns low phase
 
 * ------------------------------------------------------------------------------
 * Output inverters
