@@ -33,9 +33,9 @@ rdd    vsup  vdda  0.5
 
 * Rising edges at 1 ns and 26 ns, each high for half the 5 ns period. The
 * first sets the SR latches away from their metastable point and the second
-* is measured. A buffer at its switching point restores its output only
-* through its output conductance, so the kickback of the first evaluation
-* takes about 20 ns to clear from the sampler inputs.
+* is measured. A minimum buffer at its switching point settles on the two
+* sampler gates with a time constant of about 6 ns at ss 105 C, so the
+* flipped overdrive needs the 21 ns between the flip and the second edge.
 vclk   csrc  0     pwl(0 0 0.975n 0 1.025n {vdd} 3.475n {vdd} 3.525n 0
 +                      25.975n 0 26.025n {vdd} 28.475n {vdd} 28.525n 0)
 rclk   csrc  clk   50

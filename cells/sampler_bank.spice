@@ -131,7 +131,7 @@ xwqb14 phb14 vssa cparasitic c=4f
 xwqb15 phb15 vssa cparasitic c=4f
 
 * decoupling
-* Four 40 um squares (9.6 pF) supply the bank's charge of about 0.9 pC per
+* Four 40 um squares (9.6 pF) supply the bank's charge of about 1.0 pC per
 * clock with 0.1 V of droop when the supply wiring gives none of it.
 xc0 vdda vssa cap_cmim w=40u l=40u
 xc1 vdda vssa cap_cmim w=40u l=40u

@@ -24,10 +24,34 @@ A scratch copy of the bank with every phase buffer four times wider (wn = 0.6 um
 
 ## 3 Fix
 
-Not made here, because the sampler and the bank are being redesigned. The common-mode drop of the input pair's gates when the tail turns on must shrink, and the buffered phase needs a lower impedance at the crossing. Candidates, none of them simulated yet except as stated above:
+The drive stays as it is, one minimum inverter on each ring phase, and the sampler no longer disturbs it. Three changes were made in the sampler.
 
-- A smaller input pair (for example 2 um in place of 4 um), which halves the charge that the tail step pulls through the gates, at the price of offset and speed.
-- A second, larger inverter after each minimum phase buffer, which keeps the ring's load and lowers the impedance on the sampler side. The buffers then no longer invert, so inp and inn swap in the bank. The scratch run above bounds what the lower impedance gives by itself.
-- Cross-coupled neutralisation capacitors from each buffered phase to the other side's drain, which cancel the differential part of the kick but not the common-mode drop.
+| Device | Change | Reason |
+|---|---|---|
+| xm25 | new 0.3 um PMOS from vdda to the tail, gate on clk | holds the tail at vdda in precharge |
+| xm23, xm24 | new 2 um NMOS on each input, drain and source on clk | cancel the channel charge of the input pair |
+| xm1, xm2 | input pair 2 um (ng = 2) instead of 4 um | halves the kick and the load on the buffered phase |
 
-The decision row stays failing until one of them is in the bank, and the bench keeps the real buffer drive.
+The floating tail was the cause of the slow recovery. In precharge the pair's drains sit at vdda, so the pair charges its tail through subthreshold current towards the gate voltage. The tail reached 0.29 V within 0.5 ns and was still rising at 0.39 V when the second edge came (0.55 V at the operating point). The charge that the tail step pulls through the gates therefore depended on the time since the last decision, and the creep itself pulled on the buffered phases for tens of ns. With xm25 the tail is at vdda before every evaluation, so the pair's source and drain both fall from vdda to ground when the tail switch closes. xm23 and xm24 are copies of the input devices whose drain and source rise from ground to vdda on the same edge. The channel that forms in the pair is the channel that vanishes in the copy, so the two charges track over corners and common mode, and on the falling edge both go back. The copies inject their charge on the clock edge, while the pair's drains fall only during integration, so the buffered phases now rise from 0.57 V to 0.82 V 0.2 ns after the edge and are back at the crossing after 0.45 ns, instead of falling to 0.32 V. The higher gate voltage speeds the integration. The differential stays between 0.9 and 1.2 mV until the pair regenerates, apart from a dip to 0.5 mV for about 50 ps at 0.3 ns (the bench below at the slow corner at 105 C).
+
+The minimum buffer settles a step at its input with a time constant of about 4 ns into 10 fF at ss and 105 C (a scratch deck of one buffer), which makes about 350 kOhm. Every femtofarad on the buffered phase therefore lengthens the settling of the bench's flipped overdrive. With the 4 um pair and 4 um copies the buffered phases settled with a time constant of about 10 ns and the overdrive at the measured edge was 0.83 mV, outside the bench's 10%. The 2 um pair and copies bring the time constant to about 6 ns and the overdrive to 0.96 mV.
+
+Scratch variants of the bench at the slow corner at 105 C compared the candidates below. Each ran the bench deck with the bank or the sampler changed, in build/scratch.
+
+| Variant | Overdrive at the measured edge | Rising q | Falling q |
+|---|---|---|---|
+| second inverter 1/2 um after each buffer, 4 um pair | 0.56 mV | 1.199 ns | 1.087 ns |
+| second inverter 2/4 um, 4 um pair | 0.11 mV | 1.144 ns | 1.031 ns |
+| second inverter 0.5/1 um, 4 um pair | 0.90 mV | 1.618 ns | 1.505 ns |
+| second inverter 1/2 um, 2 um pair | 0.57 mV | 1.205 ns | 1.092 ns |
+| second inverter 0.5/1 um, 4 um copies, 4 um pair, tail precharged | 0.81 mV | 1.027 ns | 0.914 ns |
+| 4 um copies, 4 um pair, tail floating | 0.81 mV | 0.872 ns | 0.760 ns |
+| 4 um copies, 4 um pair, tail precharged | 0.83 mV | 0.953 ns | 0.840 ns |
+| 3 um copies, 3 um pair, tail precharged | 0.90 mV | 0.950 ns | 0.837 ns |
+| 2 um copies, 2 um pair, tail precharged (adopted) | 0.96 mV | 0.978 ns | 0.865 ns |
+
+The variants with a second inverter drive the samplers without inversion, with inp and inn swapped, and their search of the buffer input levels adds a third sweep of 50 nV steps over 100 uV, because the chain's gain is about 330. Decision times whose overdrive falls outside 10% of 1 mV were taken from the same records with the overdrive check left out, so they only rank the variants.
+
+A second inverter moves the problem instead of solving it. Its Miller capacitance loads the minimum buffer, so the chain settles more slowly than the single buffer, and an inverter at its switching point still restores a kick only through its output conductance. Neutralisation capacitors across the pair would cancel only the differential part, and the common-mode drop was the larger effect.
+
+The decision figures of the adopted sampler are in the note "Sampler and sampler bank", section 3.
