@@ -15,18 +15,18 @@
 xm0  tail clk  vssa vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ tail switch, 10 mV drop in evaluation
 xm1  xm   inp  tail vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ input pair, half the kick of 4u on a minimum buffer
 xm2  xp   inn  tail vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ matched to xm1
-
-* kick compensation
-* The inputs hang on minimum phase buffers of about 350 kOhm at ss 105 C. Each gate gets
-* a copy of the input device with drain and source on clk, so the channel
-* that forms in the pair when the tail falls vanishes in the copy as clk
-* rises, and the gate's common mode holds.
-xm23 clk  inp  clk  vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ equal to xm1, channel charge tracks it over corners
-xm24 clk  inn  clk  vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ matched to xm23
 xm3  outm outp xm   vssa sg13_lv_nmos w=0.6u  l=0.13u ng=1 $ NMOS latch, small so the pair slews outm fast
 xm4  outp outm xp   vssa sg13_lv_nmos w=0.6u  l=0.13u ng=1 $ matched to xm3
 xm5  outm outp vdda vdda sg13_lv_pmos w=0.6u  l=0.13u ng=1 $ PMOS latch, equal to the NMOS for the 0.6 V crossover
 xm6  outp outm vdda vdda sg13_lv_pmos w=0.6u  l=0.13u ng=1 $ matched to xm5
+
+* kick compensation
+* The inputs hang on minimum phase buffers of about 350 kOhm at ss 105 C.
+* Each gate gets a copy of the input device with drain and source on clk, so
+* the channel that forms in the pair when the tail falls vanishes in the copy
+* as clk rises, and the gate's common mode holds.
+xm23 clk  inp  clk  vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ equal to xm1, channel charge tracks it over corners
+xm24 clk  inn  clk  vssa sg13_lv_nmos w=2u    l=0.13u ng=2 $ matched to xm23
 
 * precharge
 xm7  outm clk  vdda vdda sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ resets about 5 fF in 0.3 ns at ss -40 C
