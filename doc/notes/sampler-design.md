@@ -44,14 +44,14 @@ The figures below were made by `signoff sim signoff/liaripple.toml decision --co
 | Corner | Temperature, supply | Rising q | Falling q | decision_ns |
 |---|---|---|---|---|
 | slow, `--at temp=105` (the row) | 105 C, 1.14 V | 0.978 ns | 0.865 ns | 0.978 |
-| slow | -40 C, 1.14 V | SLOWCOLD_RISE | SLOWCOLD_FALL | SLOWCOLD |
+| slow, `--at temp=-40` | -40 C, 1.14 V | (1.531 ns) | (1.418 ns) | none, 0.64 mV at the pair |
 | tt, `--at temp=27` | 27 C, 1.20 V | 0.653 ns | 0.576 ns | 0.653 |
 | tt (the row's 105 C) | 105 C, 1.20 V | 0.613 ns | 0.535 ns | 0.613 |
 | fast | 105 C, 1.26 V | 0.430 ns | 0.374 ns | 0.430 |
 
-Each run took between 1.5 and 1.8 minutes on one thread. The bench shares one supply among the bank and does not print the current of a sampler.
+Each run took between 1.4 and 1.8 minutes of wall time on one thread, with the machine shared. The bench shares one supply among the bank and does not print the current of a sampler.
 
-SLOWCOLD_TEXT
+At the slow corner at -40 C, which carries no row, the bench stops because the input pair sees only 0.64 mV at the measured edge. The minimum phase buffer settles so slowly in the cold that the flipped overdrive has not arrived 21 ns after the flip (it was still rising by 0.03 mV per ns). The figures in parentheses are read from the same record with the overdrive check left out, so they are decision times at 0.64 mV. They stay about 1 ns ahead of the falling edge at which the logic registers ph, but the 1.5 ns that the timing budget of the architecture (section 4.5) assumes for the settled outputs is not shown at that corner.
 
 Rising q is the slower polarity, because it passes the inverter, the set device on qb and then the series PMOS of the NOR.
 
