@@ -32,7 +32,7 @@ The drive stays as it is, one minimum inverter on each ring phase, and the sampl
 | xm23, xm24 | new 2 um NMOS on each input, drain and source on clk | cancel the channel charge of the input pair |
 | xm1, xm2 | input pair 2 um (ng = 2) instead of 4 um | halves the kick and the load on the buffered phase |
 
-The floating tail was the cause of the slow recovery. In precharge the pair's drains sit at vdda, so the pair charges its tail through subthreshold current towards the gate voltage. The tail reached 0.29 V within 0.5 ns and was still rising at 0.39 V when the second edge came (0.55 V at the operating point). The charge that the tail step pulls through the gates therefore depended on the time since the last decision, and the creep itself pulled on the buffered phases for tens of ns. With xm25 the tail is at vdda before every evaluation, so the pair's source and drain both fall from vdda to ground when the tail switch closes. xm23 and xm24 are copies of the input devices whose drain and source rise from ground to vdda on the same edge. The channel that forms in the pair is the channel that vanishes in the copy, so the two charges track over corners and common mode, and on the falling edge both go back. The copies inject their charge on the clock edge, while the pair's drains fall only during integration, so the buffered phases now rise from 0.57 V to 0.82 V 0.2 ns after the edge and are back at the crossing after 0.45 ns, instead of falling to 0.32 V. The higher gate voltage speeds the integration. The differential stays between 0.9 and 1.2 mV until the pair regenerates, apart from a dip to 0.5 mV for about 50 ps at 0.3 ns (the bench below at the slow corner at 105 C).
+The floating tail was the cause of the slow recovery. In precharge the pair's drains sit at vdda, so the pair charges its tail through subthreshold current towards the gate voltage. In a scratch variant with the 4 um pair, the tail reached about 0.3 V within 0.5 ns and was still rising at 0.39 V when the second edge came (0.55 V at the operating point). The charge that the tail step pulls through the gates therefore depended on the time since the last decision, and the creep itself pulled on the buffered phases for tens of ns. With xm25 the tail is at vdda before every evaluation, so the pair's source and drain both fall from vdda to ground when the tail switch closes. xm23 and xm24 are copies of the input devices whose drain and source rise from ground to vdda on the same edge. The channel that forms in the pair is the channel that vanishes in the copy, so the two charges track over corners and common mode, and on the falling edge both go back. The copies inject their charge on the clock edge, while the pair's drains fall only during integration, so the buffered phases now rise from 0.57 V to 0.82 V 0.2 ns after the edge and are back at the crossing after 0.45 ns, instead of falling to 0.32 V. The higher gate voltage speeds the integration. The differential stays between 0.9 and 1.2 mV until the pair regenerates, apart from a dip to 0.5 mV for about 50 ps at 0.3 ns (the bench below at the slow corner at 105 C).
 
 The minimum buffer settles a step at its input with a time constant of about 4 ns into 10 fF at ss and 105 C (a scratch deck of one buffer), which makes about 350 kOhm. Every femtofarad on the buffered phase therefore lengthens the settling of the bench's flipped overdrive. With the 4 um pair and 4 um copies the buffered phases settled with a time constant of about 10 ns and the overdrive at the measured edge was 0.83 mV, outside the bench's 10%. The 2 um pair and copies bring the time constant to about 6 ns and the overdrive to 0.96 mV.
 
@@ -53,5 +53,7 @@ Scratch variants of the bench at the slow corner at 105 C compared the candidate
 The variants with a second inverter drive the samplers without inversion, with inp and inn swapped, and their search of the buffer input levels adds a third sweep of 50 nV steps over 100 uV, because the chain's gain is about 330. Decision times whose overdrive falls outside 10% of 1 mV were taken from the same records with the overdrive check left out, so they only rank the variants.
 
 A second inverter moves the problem instead of solving it. Its Miller capacitance loads the minimum buffer, so the chain settles more slowly than the single buffer, and an inverter at its switching point still restores a kick only through its output conductance. Neutralisation capacitors across the pair would cancel only the differential part, and the common-mode drop was the larger effect.
+
+The buffer's settling is still open at the slow corner at -40 C, which carries no row. There the bench's flipped overdrive reaches only 0.64 mV at the measured edge, and the bench stops.
 
 The decision figures of the adopted sampler are in the note "Sampler and sampler bank", section 3.
