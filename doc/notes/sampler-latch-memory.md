@@ -18,4 +18,4 @@ Removing the precharge devices on the drains of the input pair shortened the dec
 
 Both points were checked with variants of the decision testbench run in a scratch folder outside the sign-off configuration. They decide 10 mV of overdrive first and then 0.2 mV of the opposite sign. The sampler of that time (4 um input pair, floating tail) followed the second decision at tt (27 C), at ss (105 C and -40 C) and at ff (105 C and -40 C), and also decided 0.2 mV correctly on the first edge from the metastable operating point at tt and at ss and 105 C.
 
-The sampler with the held tail, the kick copies and the 2 um input pair was checked again on the bank's own phase buffers. The scratch variant of the decision testbench put its second edge at 76 ns instead of 26 ns, because a 10 mV step settles on the minimum buffers with a time constant of about 6 ns. After -10 mV on the first edge, the sampler followed +0.2 mV on the second at ss and 105 C (0.200 mV at the input pair, rising q in 1.099 ns, falling q in 0.985 ns), at tt and 27 C (0.185 mV, 0.737 ns and 0.659 ns) and at ff and 105 C (0.200 mV, 0.475 ns and 0.419 ns). The first decision from the metastable operating point at 0.2 mV and the cold corners were not repeated.
+The sampler with the held tail, the kick copies and the 2 um input pair was checked again on the bank's own phase buffers. The scratch variant of the decision testbench put its second edge at 76 ns instead of 26 ns, because a 10 mV step settles on the minimum buffers with a time constant of about 6 ns. After -10 mV on the first edge, the sampler followed +0.2 mV on the second at ss and 105 C (0.200 mV at the input pair, rising q in 1.099 ns, falling q in 0.985 ns), at tt and 27 C (0.185 mV, 0.737 ns and 0.659 ns) and at ff and 105 C (0.200 mV, 0.475 ns and 0.419 ns). A second variant, the decision testbench with 0.2 mV in place of 1 mV, decided -0.2 mV correctly on the first edge from the metastable operating point and +0.2 mV on the second at ss and 105 C (1.099 ns and 0.985 ns). The cold corners were not repeated.
