@@ -63,4 +63,4 @@ The regeneration time constant was taken from the slope of decision time against
 
 A scratch testbench outside the sign-off configuration drove the bank's sixteen phases from pulse sources at 80 MHz with 300 ps edges through 1 kOhm, and clocked it at 200 MHz. The mean vdda current over eight clocks was 185 uA at tt (27 C, 1.20 V) and 204 uA at the fast corner (105 C, 1.26 V), against a budget of 350 uA at tt. Every decision in that run was a thermometer code with eight ones and ph[k] high while p[k] was high. That run used the previous sampler. The same testbench, rebuilt in build/scratch with the present sampler and the previous one, averaged over ten clocks (four ring periods, 12.5 ns to 62.5 ns) at tt (27 C, 1.20 V), gave 202.4 uA against 185.2 uA, so the tail precharge and the kick copies add about 17 uA. Its decisions were not checked, and the fast corner was not repeated.
 
-The bank's current on the ring, as the converter runs it, is part of the sndr testbench's power figure.
+The bank's current on the ring, as the converter runs it, is part of the sndr testbench's power figure. With the present sampler, `signoff sim signoff/liaripple.toml sndr --corner tt --samples 0 --out build/sndr_tt` (schematic, 37 minutes of wall time on one thread with the machine shared) gave 0.947 mW, 44.7 dB, 0.0719 counts/mV and no rejected word. No run of the previous sampler at the same commit was made, so that figure is not split into the sampler's share and that of the other blocks.
