@@ -9,6 +9,7 @@ export PYTHONPATH := $(CURDIR)/python
 
 COSIM   := build/cosim/liaripple_cosim.vvp
 RING    := build/gds/ring.gds
+GM      := build/gds/transconductor.gds
 SNDR_TT := build/signoff/liaripple.sim.sndr/spec/sndr/tt
 
 # The layout scripts need the klayout module of the EDA image's Python
@@ -46,9 +47,11 @@ layout-deps:
 
 layout: layout-deps
 	$(LAYOUT_PYTHON) layout/core.py
+	$(LAYOUT_PYTHON) layout/transconductor.py
 
 layout-plot: layout
 	klayout -zz -r layout/picture.py -rd gds=$(RING) -rd png=doc/plots/ring_layout.png
+	klayout -zz -r layout/picture.py -rd gds=$(GM) -rd png=doc/plots/transconductor_layout.png
 
 # ------------------------------------------------------------------------------
 # Conversion at typical
@@ -75,6 +78,7 @@ pytest: deps cosim
 
 signoff: deps cosim layout
 	$(SIGNOFF) run signoff/ring.toml
+	$(SIGNOFF) run signoff/transconductor.toml
 	$(SIGNOFF) run $(CONFIG)
 
 test: pytest signoff
