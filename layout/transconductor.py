@@ -19,7 +19,7 @@ SAL_SPACE = 0.42
 # ------------------------------------------------------------------------------
 
 # Main and dummy, and both halves of the mirror, are drawn as two-finger units
-# (source, drain, source), which the extraction merges back into one device.
+# (source, drain, source), which LVS merges back into one device.
 PAIR      = pmos("8u", "0.5u", 2)
 MIRROR    = nmos("8u", "1u", 2)
 SOURCE_R  = device("rppd", w="1u", l="10.2u", b="0")
@@ -30,9 +30,10 @@ REPLICA   = pmos("4u", "0.26u", 1)
 PAIR_UNITS   = 12
 MIRROR_UNITS = 16
 
-WELL_GAP = 2.5     # between n-wells of different nets
-TIE_GAP  = 3.0     # between the two common-gate wells, vcas runs in it
-LANDING  = 0.9     # column landing inside a lone well, left of its device
+COLUMN_PITCH = 0.8
+WELL_SPACE   = 2.6     # tap ring to tap ring of wells on different nets
+SPACING      = 0.55    # between Metal2 lanes of different nets in a gap
+MIN_COLUMN   = 0.6
 
 
 def centroid(first, second, units):
@@ -44,10 +45,10 @@ def centroid(first, second, units):
 
 
 # ------------------------------------------------------------------------------
-# Pair and mirror
+# Pair over mirror, resistors under the common-gate device
 # ------------------------------------------------------------------------------
 
-def core_block(spread):
+def pair_block():
     main  = (PAIR, "isum", "vg", "sm")
     dummy = (PAIR, "nd", "vb", "sd")
     edge  = (PAIR, "vdda", "vdda", "vdda")
@@ -56,29 +57,40 @@ def core_block(spread):
     diode  = (MIRROR, "nd", "nd", "rd")
     output = (MIRROR, "isum", "nd", "rm")
     ground = (MIRROR, "vssa", "vssa", "vssa")
-    nrow = ([(MIRROR_R, "rd", "vssa"), (MIRROR_R, "rm", "vssa"), ground]
-            + centroid(diode, output, MIRROR_UNITS)
-            + [ground, (SOURCE_R, "sm", "vdda"), (SOURCE_R, "sd", "vdda")])
+    nrow = [ground] + centroid(diode, output, MIRROR_UNITS) + [ground]
 
     # Lanes nearest the devices first
     orders = {
-        "ng":  ["nd", "vssa", "vdda"],
-        "nsd": ["rd", "rm", "nd", "vssa", "isum", "sm", "sd"],
+        "ng":  ["nd", "vssa"],
+        "nsd": ["rd", "rm", "nd", "isum", "vssa"],
         "psd": ["sm", "sd", "isum", "nd", "vdda"],
         "pg":  ["vg", "vb", "vdda"],
     }
-
-    # The PMOS row is centred over the mirror, nd and isum rise to the
-    # common-gate wells above the block.
-    n_width = sum(d.right - d.left for d, *_ in nrow) + 0.6 * (len(nrow) - 1) + 0.2 * 4
+    n_width = sum(d.right - d.left for d, *_ in nrow) + 0.6 * (len(nrow) - 1)
     p_width = sum(d.right - d.left for d, *_ in prow) + 0.6 * (len(prow) - 1)
-    offset = snap((n_width - p_width) / 2)
-    middle = RING + INSET + n_width / 2
-    columns = {"nd": snap(middle - spread / 2), "isum": snap(middle + spread / 2),
-               "sm": -2.9, "sd": -2.1, "vdda": -1.3}
-    spans = {"vssa": "sides", "vdda": "sides"}
-    block = Block("transconductor_core", nrow, prow, columns, orders, face=("nd", "isum"),
-                  spans=spans, pmos_offset=offset)
+    spans = {net: "right" for net in ("nd", "isum", "rd", "rm", "sm", "sd")}
+    spans.update(vssa="sides", vdda="sides")
+    return Block("transconductor_pair", nrow, prow, {}, orders, spans=spans,
+                 pmos_offset=snap((n_width - p_width) / 2))
+
+
+def source_block():
+    """Degeneration resistors in the NMOS row and the common-gate device
+    above them, whose well and tap ring are tied to isum. nd only passes
+    through on its way to the replica."""
+    nrow = [(MIRROR_R, "rd", "vssa"), (MIRROR_R, "rm", "vssa"),
+            (SOURCE_R, "sm", "vdda"), (SOURCE_R, "sd", "vdda")]
+    prow = [(CASCODE, "ictl", "vcas", "isum")]
+    orders = {
+        "ng":  ["vssa", "vdda"],
+        "nsd": ["rd", "rm", "sm", "sd"],
+        "psd": ["ictl", "isum", "nd"],
+        "pg":  ["vcas"],
+    }
+    spans = {net: "left" for net in ("rd", "rm", "sm", "sd", "vdda", "isum")}
+    spans.update(vssa="sides", nd="sides", vcas="right")
+    block = Block("transconductor_source", nrow, prow, {}, orders, spans=spans)
+    via(block.cell, 1, RING / 2, block.lane("psd", "isum"))
     bridge_salicide_blocks(block.cell)
     return block
 
@@ -86,7 +98,7 @@ def core_block(spread):
 def bridge_salicide_blocks(cell):
     """Neighbouring resistors stand 0.8 um apart, which leaves their
     SalBlock 0.40 um apart, under the 0.42 um space. The gap is filled with
-    SalBlock over field oxide instead, so the two blocks merge."""
+    SalBlock over field oxide instead, so the blocks merge."""
     shapes = []
     for ref in cell.references:
         if ref.cell.name.startswith("rppd"):
@@ -103,7 +115,7 @@ def bridge_salicide_blocks(cell):
 
 
 # ------------------------------------------------------------------------------
-# Common-gate device and replica, each in its own well
+# Replica in its own well
 # ------------------------------------------------------------------------------
 
 class LoneWell:
@@ -128,7 +140,7 @@ class LoneWell:
         xg, yg = model.gate
         vwire(c, METAL1, x_dev + xg, y_dev + yg, y_gate, width=0.16)
         via(c, 1, x_dev + xg, y_gate)
-        spans = {"gate": [x_dev + xg], "drain": [], "source": [LANDING]}
+        spans = {"gate": [x_dev + xg], "drain": [], "source": []}
         for k, (xs, ys) in enumerate(model.strips):
             role = "source" if k % 2 == 0 else "drain"
             vwire(c, METAL1, x_dev + xs, y_dev + ys, self.lanes[role], width=0.16)
@@ -172,54 +184,107 @@ def tap_ring(cell, x0, y0, x1, y1):
 # Transconductor
 # ------------------------------------------------------------------------------
 
+class Gap:
+    """Metal3 columns between two blocks side by side. Lanes of the left
+    block end at x_left, lanes of the right one start at x_right, and each
+    net meets its own column on Metal2."""
+
+    def __init__(self, nets, x_left, x_right):
+        self.columns = {net: snap(x_left + COLUMN_PITCH * (k + 1)) for k, net in enumerate(nets)}
+        if x_left + COLUMN_PITCH * (len(nets) + 1) > x_right + 1e-9:
+            raise RuntimeError("the gap is too narrow for its columns")
+        self.x_left, self.x_right = x_left, x_right
+
+    def clear(self, left, right):
+        """True where no left lane reaches past the start of a right lane
+        of another net at the same height."""
+        for net_a, y_a in left:
+            for net_b, y_b in right:
+                if net_a != net_b and abs(y_a - y_b) < SPACING \
+                        and self.columns[net_a] > self.columns[net_b] - 0.5:
+                    return False
+        return True
+
+    def draw(self, cell, left, right):
+        ys = {}
+        for side, lanes in (("left", left), ("right", right)):
+            for net, y, *edge in lanes:
+                x = self.columns[net]
+                end = edge[0] if edge else (self.x_left if side == "left" else self.x_right)
+                hwire(cell, METAL2, end, x, y)
+                via(cell, 2, x, y)
+                ys.setdefault(net, []).append(y)
+        # A column that joins lanes at one height still gets the Metal3 area
+        # of the kit's minimum (0.144 um2).
+        for net, values in ys.items():
+            y0, y1 = min(values), max(values)
+            reach = max(0.0, MIN_COLUMN - (y1 - y0)) / 2
+            vwire(cell, METAL3, self.columns[net], y0 - reach, y1 + reach)
+
+
+def exits(block, side, dy=0.0):
+    """Lanes of a block that reach its left or right edge, as (net, y)."""
+    edge = 0.0 if side == "left" else block.width
+    return [(net, y + dy) for (channel, net), (y, x0, x1) in block.lanes.items()
+            if abs((x0 if side == "left" else x1) - edge) < 1e-6]
+
+
+def place(gap, left, lanes_at, centre):
+    """Vertical offset nearest centre at which the lanes clear the gap."""
+    for step in range(2000):
+        dy = snap(centre + (step + 1) // 2 * 0.01 * (1 if step % 2 else -1))
+        if gap.clear(left, lanes_at(dy)):
+            return dy
+    raise RuntimeError("no place for the block beside its gap")
+
+
 def transconductor():
+    pair = pair_block()
+    source = source_block()
     replica = LoneWell("transconductor_replica", REPLICA, "vcas", "vcas", "nd", "left")
-    cascode = LoneWell("transconductor_cascode", CASCODE, "ictl", "vcas", "isum", "right")
-    block = core_block(replica.width + TIE_GAP)
     top = gdstk.Cell("transconductor")
-    top.add(gdstk.Reference(block.cell, (0, 0)))
+    top.add(gdstk.Reference(pair.cell, (0, 0)))
 
-    # common-gate wells above the block, each landing on its column
-    x_nd, x_isum = block.columns["nd"], block.columns["isum"]
-    y_well = snap(block.height + WELL_GAP)
-    x_replica = snap(x_nd - LANDING)
-    x_cascode = snap(x_replica + replica.width + TIE_GAP)
-    if abs(x_cascode + LANDING - x_isum) > 1e-6:
-        raise RuntimeError("isum column misses the cascode well's landing")
-    top.add(gdstk.Reference(replica.cell, (x_replica, y_well)))
-    top.add(gdstk.Reference(cascode.cell, (x_cascode, y_well)))
-    for x, well in ((x_nd, replica), (x_isum, cascode)):
-        y = y_well + well.lanes["source"]
-        vwire(top, METAL3, x, block.height, y)
-        via(top, 2, x, y)
+    # resistors and common-gate device right of the pair
+    nets = ["vssa", "rd", "rm", "nd", "isum", "sm", "sd", "vdda"]
+    x_source = snap(pair.width + COLUMN_PITCH * (len(nets) + 1))
+    first = Gap(nets, pair.width, x_source)
+    left = exits(pair, "right")
+    y_source = place(first, left, lambda dy: exits(source, "left", dy),
+                     (pair.height - source.height) / 2)
+    top.add(gdstk.Reference(source.cell, (x_source, y_source)))
+    first.draw(top, left, exits(source, "left", y_source))
 
-    # vcas in the gap between the wells: replica gate and drain, cascode gate
-    x_vcas = snap(x_replica + replica.width + TIE_GAP / 2)
-    ys = [y_well + replica.lanes["gate"], y_well + replica.lanes["drain"], y_well + cascode.lanes["gate"]]
-    hwire(top, METAL2, x_replica + replica.spans["gate"][0], x_vcas, ys[0])
-    hwire(top, METAL2, x_replica + replica.spans["drain"][0], x_vcas, ys[1])
-    hwire(top, METAL2, x_vcas, x_cascode + cascode.spans["gate"][1], ys[2])
-    vwire(top, METAL3, x_vcas, min(ys), max(ys))
-    for y in ys:
-        via(top, 2, x_vcas, y)
+    # replica right of the common-gate device, nd and vcas in the gap
+    x_edge = x_source + source.width
+    x_replica = snap(x_edge + WELL_SPACE + 0.4)
+    second = Gap(["nd", "vcas"], x_edge, x_replica)
+    left = [lane for lane in exits(source, "right", y_source) if lane[0] in second.columns]
 
-    # ictl out to the right of the cascode well
-    y_ictl = y_well + cascode.lanes["drain"]
-    x_ictl = snap(x_cascode + cascode.width + 1.0)
-    hwire(top, METAL2, x_cascode + cascode.spans["drain"][0], x_ictl, y_ictl)
+    def replica_lanes(dy):
+        return [(replica.nets[role], dy + replica.lanes[role], x_replica + replica.spans[role][0])
+                for role in ("gate", "drain", "source")]
+
+    y_replica = place(second, left, lambda dy: [lane[:2] for lane in replica_lanes(dy)],
+                      y_source + source.lane("psd", "nd") - replica.lanes["source"])
+    top.add(gdstk.Reference(replica.cell, (x_replica, y_replica)))
+    second.draw(top, left, replica_lanes(y_replica))
 
     # ports
     for net in ("vg", "vb"):
-        y, x0, _ = block.lanes[("pg", net)]
+        y, x0, _ = pair.lanes[("pg", net)]
         hwire(top, METAL2, x0, x0 + 1.0, y)
         label(top, METAL2, net, x0 + 0.5, y)
     for net, channel in (("vdda", "pg"), ("vssa", "ng")):
-        y, x0, _ = block.lanes[(channel, net)]
+        y, x0, _ = pair.lanes[(channel, net)]
         hwire(top, METAL2, x0 + 0.2, x0 + 1.2, y)
         label(top, METAL2, net, x0 + 0.7, y)
-    label(top, METAL3, "isum", x_isum, block.height + 0.5)
-    label(top, METAL3, "vcas", x_vcas, (min(ys) + max(ys)) / 2)
-    label(top, METAL2, "ictl", x_ictl - 0.3, y_ictl)
+    y, x0, _ = source.lanes[("psd", "ictl")]
+    hwire(top, METAL2, x_source + x0, x_source + x0 + 1.0, y_source + y)
+    label(top, METAL2, "ictl", x_source + x0 + 0.5, y_source + y)
+    for gap, net in ((first, "isum"), (second, "vcas")):
+        y = source.lane("psd", "isum") if net == "isum" else source.lane("pg", "vcas")
+        label(top, METAL3, net, gap.columns[net], y_source + y)
     return top
 
 
