@@ -120,10 +120,10 @@ def bridge_salicide_blocks(cell):
 
 class LoneWell:
     """One PMOS in an n-well of its own, the well's tap ring tied to the
-    source. Gate lane below the device, drain and source lanes above it.
-    tie: side of the ring where the source lane meets it."""
+    source on its left side. Gate lane below the device, drain and source
+    lanes above it."""
 
-    def __init__(self, name, model, drain, gate, source, tie):
+    def __init__(self, name, model, drain, gate, source):
         self.cell = gdstk.Cell(name)
         c = self.cell
         x_dev = RING + INSET - model.left
@@ -146,9 +146,8 @@ class LoneWell:
             vwire(c, METAL1, x_dev + xs, y_dev + ys, self.lanes[role], width=0.16)
             via(c, 1, x_dev + xs, self.lanes[role])
             spans[role].append(x_dev + xs)
-        x_tie = RING / 2 if tie == "left" else self.width - RING / 2
-        spans["source"].append(x_tie)
-        via(c, 1, x_tie, y_source)
+        spans["source"].append(RING / 2)
+        via(c, 1, RING / 2, y_source)
         self.spans = {role: (min(xs) - 0.05, max(xs) + 0.05) for role, xs in spans.items()}
         for role, (x0, x1) in self.spans.items():
             hwire(c, METAL2, x0, x1, self.lanes[role])
@@ -241,7 +240,7 @@ def place(gap, left, lanes_at, centre):
 def transconductor():
     pair = pair_block()
     source = source_block()
-    replica = LoneWell("transconductor_replica", REPLICA, "vcas", "vcas", "nd", "left")
+    replica = LoneWell("transconductor_replica", REPLICA, "vcas", "vcas", "nd")
     top = gdstk.Cell("transconductor")
     top.add(gdstk.Reference(pair.cell, (0, 0)))
 
