@@ -1,0 +1,19 @@
+# Tuning bench on the drawn transconductor
+
+## 1 What failed
+
+The tuning bench was run on the extracted transconductor and the drawn ring (`signoff sim signoff/transconductor.toml tuning --corner CORNER --out build/sim/CORNER`). The gain fell below the specification's 0.05 counts/mV at tt and slow, and at the fast corner the measurement stopped at the +300 mV overload level, where p0 gave only two rising edges in the settled part of the level. The table below gives the figures, with the run of the schematic transconductor on the same drawn ring (`signoff sim signoff/liaripple.toml tuning --corner tt --out build/sim/tt_schematic_gm`) for comparison.
+
+| Run | steps_max | steps_min | centre_steps | gain_counts_per_mv | k2_over_k1 (1/V) |
+|---|---|---|---|---|---|
+| extracted transconductor, tt | 9.117 | 1.940 | 5.317 | 0.04584 | 0.400 |
+| schematic transconductor, tt | 9.121 | 1.935 | 5.317 | 0.04585 | 0.402 |
+| extracted transconductor, slow | 8.157 | 2.115 | 4.798 | 0.03851 | 0.519 |
+
+## 2 Cause
+
+The drawn transconductor moves no figure by more than 0.3%, so its 364 fF of wiring is not the cause. The drawn ring runs at 66.5 MHz at the centre where its schematic was sized for about 80 MHz, because its wiring adds about 18 fF to every phase (see the note on the wiring load of the drawn ring), and the ring's drawing does not yet hold the control master's 150 Ohm degeneration of its schematic, so LVS of the ring fails. The gain scales with the ring's frequency and falls with it. At the fast corner the ring nearly stalls at the low-current end, 20.1 MHz at +80 mV and slower at +300 mV, read from the same record.
+
+## 3 Fix
+
+None in the transconductor. The ring must be drawn with its degeneration and sized for its drawn wiring load, and the tuning rows run again on both drawings.
