@@ -10,6 +10,7 @@ export PYTHONPATH := $(CURDIR)/python
 COSIM   := build/cosim/liaripple_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RING    := build/gds/ring.gds
+GM      := build/gds/transconductor.gds
 SNDR_TT := build/signoff/liaripple.sim.sndr/spec/sndr/tt
 RECORD  := $(SNDR_TT)/phase.txt
 IMPORTS := import numpy, scipy, matplotlib, pytest
@@ -60,9 +61,11 @@ layout-deps:
 
 layout: layout-deps
 	$(LAYOUT_PYTHON) layout/core.py
+	$(LAYOUT_PYTHON) layout/transconductor.py
 
 layout-plot: layout
 	klayout -zz -r layout/picture.py -rd gds=$(RING) -rd png=doc/plots/ring_layout.png
+	klayout -zz -r layout/picture.py -rd gds=$(GM) -rd png=doc/plots/transconductor_layout.png
 
 # ------------------------------------------------------------------------------
 # Conversion at typical
