@@ -29,7 +29,8 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
        Benches that start from an operating point set both outputs of stage 1 apart. Keepers are starved from the
        control current at a fixed ratio.
      - startup bench (row ring_startup): a symmetric ramp with no initial condition in three orders, and a start
-       with every stage latched. The sndr measurement fails unless all 16 bits toggled before the record.
+       with every stage latched. The ring_startup bench of the drawn ring alone (signoff/ring.toml), with the start
+       kick drawn beside stage 1. The sndr measurement fails unless all 16 bits toggled before the record.
    * - DR2
      - A rail that rises with or before vdda leaves vg 0.85 to 1.15 V above vb for 8 to 23 us, so the subtraction
        mirror pulls ictl to ground and the ring stops for tens of microseconds.
@@ -81,7 +82,9 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
      - The decision bench clocks twice: the first decision, at the opposite overdrive, sets the latch, the input
        flips during precharge, and the second rising edge is measured. q must start within 10% of the opposite
        rail, and a missing crossing fails.
-     - decision bench (row decision_time) and tests/test_decision.py, which holds a record with no crossing.
+     - decision bench on the whole sampler bank with its own phase buffers, clock tree and decoupling on a supply
+       through 0.5 Ohm (row decision_time). Its measurement checks the 1 mV overdrive at both edges and fails on a
+       record with no crossing (tests/test_decision.py).
    * - DR9
      - Keepers starved from the control current alone lose it when a rail step lets the transconductor take all of
        ictl for microseconds. The ring then runs as a plain even loop of sixteen inverters, and mismatch can make its
