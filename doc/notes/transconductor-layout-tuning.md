@@ -12,7 +12,7 @@ The tuning bench was run on the extracted transconductor and the drawn ring (`si
 
 ## 2 Cause
 
-The drawn transconductor moves no figure by more than 0.3%, so its 364 fF of wiring is not the cause. The tuning chain's centre is 66.5 MHz on the drawn ring, where the ring was sized for 87.5 MHz, because its wiring adds about 18 fF to every phase (see the note on the wiring load of the drawn ring), and the ring's drawing does not yet hold the control master's 150 Ohm degeneration of its schematic, so LVS of the ring fails. The gain scales with the ring's frequency and falls with it. At the fast corner the ring nearly stalls at the low-current end, 20.1 MHz at +80 mV and slower at +300 mV, read from the same record with the measurement's own level and frequency functions (8.86 steps at -80 mV, the range's largest).
+The drawn transconductor moves no figure by more than 0.3%, so its 364 fF of wiring is not the cause. The tuning chain's centre is 66.5 MHz on the drawn ring, where the ring was sized for 87.5 MHz, because its wiring adds about 18 fF to every phase (see the note on the wiring load of the drawn ring), and the ring's drawing does not yet hold the control master's 150 Ohm degeneration of its schematic, so LVS of the ring fails. The gain scales with the ring's frequency and falls with it. At the fast corner the ring nearly stalls at the low-current end, 20.1 MHz at +80 mV and slower at +300 mV, read from the same record with the measurement's own level and frequency functions (8.86 steps at -80 mV, the range's largest). The schematic transconductor on the same drawn ring stops at the same level (`signoff sim signoff/liaripple.toml tuning --corner fast --out build/sim/fast_schematic_gm`).
 
 ## 3 Fix
 
