@@ -16,4 +16,4 @@ The drawn transconductor moves no figure by more than 0.3%, so its 364 fF of wir
 
 ## 3 Fix
 
-None in the transconductor. The ring must be drawn with its degeneration and sized for its drawn wiring load, and the tuning rows run again on both drawings.
+None in the transconductor. The ring was then resized by 1.5 in current for its drawn load and drawn with its degeneration, the centre current set to 20 units, and the transconductor's degeneration shortened to 1.77 kOhm (commits adab89f, 9f71918 and the ones between). The tuning bench on the drawn ring then gave 7.0 to 7.7 steps of centre and 0.062 to 0.078 counts/mV over the corners, see the note on the ring's fixed delay and the README.
