@@ -92,14 +92,15 @@ tables: deps
 pytest: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ is signed off whole. They run side by side,
-# so that the drawn cells' short runs fill the cores that the converter's long
-# runs leave idle, and each log is printed once all have ended.
+# Every configuration in signoff/ is signed off whole. They run side by side
+# on more jobs than cores, because the drawn cells' runs end early and the
+# converter's runs would otherwise leave cores idle in their last wave. Each
+# log is printed once all have ended.
 signoff: deps cosim layout
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  case $$name in liaripple) cores=5;; transconductor) cores=2;; *) cores=1;; esac; \
+	  case $$name in liaripple) cores=8;; transconductor) cores=3;; *) cores=1;; esac; \
 	  ( $(SIGNOFF) run $$config -j $$cores > build/logs/$$name.log 2>&1; \
 	    echo $$? > build/logs/$$name.status ) & \
 	done; wait
