@@ -11,10 +11,11 @@
 * as the input, so the network's slow droop (14.7 us) does not bias the fit.
 
 * The record is read at 10% of a ring period, so ngspice's default reltol is
-* enough here. At the slow corner the operating point with the drawn ring did
-* not converge by gmin or source stepping. A shunt of 1 TOhm on every node
-* (1 pA at the supply) and a smaller gmin let it converge.
-.options reltol=1e-3 gmin=1e-12 rshunt=1e12
+* enough here. At the slow corner the operating point with the drawn core did
+* not converge by gmin or source stepping. A shunt of 10 GOhm on every node
+* (120 pA at the supply, against microamperes in every branch) lets it
+* converge.
+.options reltol=1e-3 rshunt=1e10
 
 * ------------------------------------------------------------------------------
 * Staircase, offset from vrail and dwell of each level
