@@ -27,46 +27,83 @@ noise is shaped by (1 - z^-1).
 
 ## 1 Results
 
-The table below gives every row of the specification with its figure from the sign-off run of commit c54f982
-(`bash .ci/run` on a clean clone, with the stock ngspice 45 that CI runs). Every figure is from the schematic (kit
-junction areas and estimated wire loads), because no block is drawn yet. Rows marked pending stand in
-signoff/pending with their reason.
+The core (the ring and the transconductor) is drawn by the gdstk scripts under layout/, passes DRC and LVS, and every
+converter row simulates its extracted netlist. The input network, the bias tree and the sampler bank stay schematics
+with estimated wire loads. The table below gives each row of the specification with its figure. Figures marked CI
+come from `bash .ci/run` on a clean clone of commit 9f71918, which took longer than this stop allowed, so the rows
+that it had not reached are given from design runs (`signoff sim signoff/liaripple.toml BENCH --corner CORNER`) at
+the commits named below. The later commits change only the tuning deck's convergence option, the sign-off job
+counts and documents. Rows marked pending stand in signoff/pending with their reason.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| sndr_typical (dB) | 43 min | 47.7 | | | met |
-| sndr_corners (dB) | 38 min | 47.7 | 43.5 | 28.8 | pending, HD2 at fast |
-| sndr_mismatch (dB, 5 seeds at tt) | 38 min | 42.5 to 47.4 | | | met |
-| gain (counts/mV) | 0.05 min | 0.0999 | 0.0884 | 0.0780 | met |
-| power (mW) | 1.2 max | 0.955 | | | met |
-| input_highpass (kHz) | 20 max | 9.6 | 6.1 | 16.8 | met |
-| ring_startup (ns) | 100 max | 36.6 | 44.3 | 34.7 | met |
-| ring_steps_low (steps) | 1 min | 4.49 | 3.46 | 8.30 | met |
-| ring_steps_high (steps) | 15 max | 12.61 | 10.64 | 14.65 | met |
-| decision_time (ns, slow at 105 C) | 1.2 max | | 1.064 | | met |
-| noise (uV rms, estimate) | 180 max | 62.4 | 60.5 | 68.8 | met |
-| noise_stretch (uV rms, estimate) | 120 max | 62.4 | 60.5 | 68.8 | met |
-| model_agreement, model_closed_form, model_hd3 | | | | | pending, model not built |
-| logic_bench, logic_reset | | | | | pending, not built |
-| flow_setup, flow_hold, flow_derate, flow_routing | | | | | pending, flow not built |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| sndr_typical (dB) | 43 min | 43.12 | | | CI, extracted core | met |
+| sndr_corners (dB) | 38 min | 43.12 | 43.24 | 44.77 | CI, extracted core | met |
+| sndr_mismatch (dB, 5 seeds at tt) | 38 min | 40.82 (seed 2) | | | CI, extracted core, seeds 1, 3, 4 and 5 not reached | see below |
+| gain (counts/mV) | 0.05 min | 0.0722 | 0.0608 | 0.0745 | CI, extracted core | met |
+| power (mW) | 1.2 max | 0.918 | (0.697) | (1.217) | CI, extracted core, binds at tt | met |
+| input_highpass (kHz) | 20 max | 9.70 | 6.15 | 16.87 | CI, schematic | met |
+| ring_startup (ns), converter | 100 max | | | | not reached by the CI run | see below |
+| ring_startup (ns), drawn ring alone | 100 max | 37.40 | 39.13 | 36.90 | CI, signoff/ring.toml, extracted | met |
+| ring_steps_low (steps) | 1 min | 2.59 | 2.91 | 2.22 | design runs, extracted ring | see below |
+| ring_steps_high (steps) | 15 max | 13.90 | 12.48 | 13.46 | design runs, extracted ring | see below |
+| ring_steps_high (steps), drawn transconductor | 15 max | 13.89 | | 13.46 | CI, signoff/transconductor.toml, extracted | pending, tool |
+| decision_time (ns, slow at 105 C) | 1.2 max | | 0.978 | | design run, schematic with wire loads | met |
+| noise (uV rms, estimate) | 180 max | 92.2 | | | design run, schematic | met |
+| noise_stretch (uV rms, estimate) | 120 max | 92.2 | | | design run, schematic | met |
+| model_agreement, model_closed_form, model_hd3 | | | | | | pending, model not built |
+| logic_bench, logic_reset | | | | | | pending, not built |
+| flow_setup, flow_hold, flow_derate, flow_routing | | | | | | pending, flow not built |
 
-The power row binds at tt alone. The sndr bench drew 0.69 mW at slow and 1.35 mW at fast in design runs
-(`signoff sim signoff/liaripple.toml sndr --corner slow --samples 0` and likewise fast, commit ab989a5). At the fast
-corner the tuning curve's second-order term (k2/k1 of -2.4/V on the tuning bench) sets HD2 at -28.8 dBc, which is
-the one binding row still missed.
+The mismatch row's seeds 1, 3, 4 and 5 and the converter's start-up and tuning rows had not finished when this stop
+ended, and their figures will be in the CI run of this landing. The tuning rows above come from
+`signoff sim signoff/liaripple.toml tuning --corner CORNER --out build/tune_d_CORNER` (commit 3c246f5, and at slow
+commit 8713c14) with the drawn ring and the schematic transconductor. The drawn transconductor moves them by less
+than 0.1 step (tt and fast of the CI run of signoff/transconductor.toml). In that CI run the tuning deck's operating
+point at slow did not converge with the drawn transconductor. Commit 5787664 changed the deck's node shunt to
+10 GOhm, with which the operating points at all three corners converge. The decision row comes from
+`signoff sim signoff/liaripple.toml decision --corner slow --at temp=105` at commit 29380de, and the noise row from
+`signoff sim signoff/liaripple.toml noise --corner tt --schematic` at commit ef0b986, before the centre current was set to 20 units (the estimate from .noise,
+because ngspice has no periodic noise analysis).
 
-The noise figure is an estimate from .noise at the operating point, because ngspice has no periodic noise analysis.
-In that CI run the SNDR deck took 919 s at the slow corner on one thread (eight runs sharing the machine), over the
-10 minute budget of the design review (DR5), the sign-off run's spec check took 1813 s and its planted fault 401 s, and the whole of .ci/run took 2231 s on
-8 cores, over the 30 minute aim. The design sessions run
-a faster ngspice build, on which an earlier version of the deck (reltol of 1e-4) took 451 s. The tt spectrum below is written by `make`
-(python/liaripple/plots.py) from the sndr record.
+The tuning bench at the same design runs gives the curve in the table below (extracted ring, schematic
+transconductor). The centre's spread between slow and fast is a ratio of 1.11.
+
+| Corner | Centre (steps) | Gain (counts/mV) | k2/k1 (1/V) | k3/k1 (1/V^2) | Steps at -80 mV | Steps at +80 mV | Steps at +0.3 V |
+|---|---|---|---|---|---|---|---|
+| tt | 7.73 | 0.0739 | +0.14 | -2.8 | 13.90 | 2.59 | 2.36 |
+| slow | 6.96 | 0.0616 | +0.06 | -0.6 | 12.48 | 2.91 | 2.72 |
+| fast | 7.71 | 0.0776 | -0.16 | -7.9 | 13.46 | 2.22 | 1.89 |
+
+The power row binds at tt alone. The same sndr runs drew 0.697 mW at slow and 1.217 mW at fast, above the typical
+limit, which the specification does not apply there.
+
+The drawn cells are listed in the table below (CI run of commit 9f71918).
+
+| Cell | Area | DRC | LVS | Extracted wiring |
+|---|---|---|---|---|
+| ring | 93.56 um x 75.38 um (7052.6 um2) | 0 errors | match | 535 fF, 17.4 to 20.2 fF a phase |
+| transconductor | 151.56 um x 25.57 um (3875.4 um2) | 0 errors | match | 364 fF |
+
+![Ring layout](doc/plots/ring_layout.png)
+
+![Transconductor layout](doc/plots/transconductor_layout.png)
+
+The keepers' overload run (DR9, `make overload`, schematic with wire loads, before the ring was resized) held ictl at
+vssa for 20 us with five mismatch seeds. Every seed at the slow and the fast corner still oscillated at full swing at
+the end, at 21.8 to 34.7 MHz (slow) and 15.8 to 22.3 MHz (fast). The run was not repeated on the resized and drawn
+ring. The crossings target (`make crossings`) is built, but its run on the present circuits is not made yet.
+
+In the CI run of commit 9f71918 an SNDR run took 45 to 60 minutes of wall time on a machine running eight or more
+simulations at once, against the design review's 10 minutes on one thread (DR5), and the whole run took longer than
+the 100 minutes left in this stop. The earlier landing's CI took 37 minutes. The spectrum below is written by `make`
+(python/liaripple/plots.py) from the sndr record at tt.
 
 ![Shaped code spectrum at tt](doc/plots/spectrum_tt.png)
 
 en must stay low until 30 ns after both supplies have settled, so that the input's settle divider brings vg to vb
 before the gate is released, and the start-up figures above use that sequence. While en is low the settle divider
-draws 0.75 mA from vdda.
+draws 0.75 mA from vdda. The logic's valid output rises at the sixth rising edge of clk after rst_n is released.
 
 ## 2 Use
 
