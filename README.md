@@ -43,7 +43,7 @@ counts and documents. Rows marked pending stand in signoff/pending with their re
 | gain (counts/mV) | 0.05 min | 0.0722 | 0.0608 | 0.0745 | CI, extracted core | met |
 | power (mW) | 1.2 max | 0.918 | (0.697) | (1.217) | CI, extracted core, binds at tt | met |
 | input_highpass (kHz) | 20 max | 9.70 | 6.15 | 16.87 | CI, schematic | met |
-| ring_startup (ns), converter | 100 max | | | | not reached by the CI run | see below |
+| ring_startup (ns), converter | 100 max | 49.50 | 68.48 | | CI, extracted core, fast not reached | see below |
 | ring_startup (ns), drawn ring alone | 100 max | 37.40 | 39.13 | 36.90 | CI, signoff/ring.toml, extracted | met |
 | ring_steps_low (steps) | 1 min | 2.59 | 2.91 | 2.22 | design runs, extracted ring | see below |
 | ring_steps_high (steps) | 15 max | 13.90 | 12.48 | 13.46 | design runs, extracted ring | see below |
@@ -61,7 +61,9 @@ ended, and their figures will be in the CI run of this landing. The tuning rows 
 commit 8713c14) with the drawn ring and the schematic transconductor. The drawn transconductor moves them by less
 than 0.1 step (tt and fast of the CI run of signoff/transconductor.toml). In that CI run the tuning deck's operating
 point at slow did not converge with the drawn transconductor. Commit 5787664 changed the deck's node shunt to
-10 GOhm, with which the operating points at all three corners converge. The decision row comes from
+10 GOhm, with which the operating points at all three corners converge, and the whole run at slow on the drawn ring
+and the drawn transconductor (`signoff sim signoff/liaripple.toml tuning --corner slow --out build/tune_e_slow`)
+gives 2.91 to 12.47 steps, 0.0616 counts/mV and k2/k1 of +0.05 per volt. The decision row comes from
 `signoff sim signoff/liaripple.toml decision --corner slow --at temp=105` at commit 29380de, and the noise row from
 `signoff sim signoff/liaripple.toml noise --corner tt --schematic` at commit ef0b986, before the centre current was set to 20 units (the estimate from .noise,
 because ngspice has no periodic noise analysis).

@@ -10,4 +10,4 @@ Not found. Every corner but slow converged, and the deck differs from the sndr d
 
 ## 3 Fix
 
-The deck shunts every node to ground through 10 GOhm (120 pA at the supply, against microamperes in every branch), with ngspice's default gmin. The operating point of the failing slow deck then converged, and so did those of tt and fast with the same option, at the same voltages as before (v(ictl) of 0.465 V at slow). The whole tuning run at slow with this option is `signoff sim signoff/liaripple.toml tuning --corner slow --out build/tune_e_slow` (commit 5787664).
+The deck shunts every node to ground through 10 GOhm (120 pA at the supply, against microamperes in every branch), with ngspice's default gmin. The operating point of the failing slow deck then converged, and so did those of tt and fast with the same option, at the same voltages as before (v(ictl) of 0.465 V at slow). The whole tuning run at slow with this option is `signoff sim signoff/liaripple.toml tuning --corner slow --out build/tune_e_slow` (commit 5787664). It converged and gave 2.91 to 12.47 steps, 0.0616 counts/mV and k2/k1 of +0.05 per volt on the drawn ring and the drawn transconductor.
