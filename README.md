@@ -39,11 +39,11 @@ counts and documents. Rows marked pending stand in signoff/pending with their re
 |---|---|---|---|---|---|---|
 | sndr_typical (dB) | 43 min | 43.12 | | | CI, extracted core | met |
 | sndr_corners (dB) | 38 min | 43.12 | 43.24 | 44.77 | CI, extracted core | met |
-| sndr_mismatch (dB, 5 seeds at tt) | 38 min | 40.82 (seed 2) | | | CI, extracted core, seeds 1, 3, 4 and 5 not reached | see below |
+| sndr_mismatch (dB, 5 seeds at tt) | 38 min | 40.82 to 45.64 (seeds 2 to 5) | | | CI, extracted core, seed 1 timed out | see below |
 | gain (counts/mV) | 0.05 min | 0.0722 | 0.0608 | 0.0745 | CI, extracted core | met |
 | power (mW) | 1.2 max | 0.918 | (0.697) | (1.217) | CI, extracted core, binds at tt | met |
 | input_highpass (kHz) | 20 max | 9.70 | 6.15 | 16.87 | CI, schematic | met |
-| ring_startup (ns), converter | 100 max | 49.50 | 68.48 | | CI, extracted core, fast not reached | see below |
+| ring_startup (ns), converter | 100 max | 49.50 | 68.48 | 38.00 | CI, extracted core | met |
 | ring_startup (ns), drawn ring alone | 100 max | 37.40 | 39.13 | 36.90 | CI, signoff/ring.toml, extracted | met |
 | ring_steps_low (steps) | 1 min | 2.59 | 2.91 | 2.22 | design runs, extracted ring | see below |
 | ring_steps_high (steps) | 15 max | 13.90 | 12.48 | 13.46 | design runs, extracted ring | see below |
@@ -55,8 +55,9 @@ counts and documents. Rows marked pending stand in signoff/pending with their re
 | logic_bench, logic_reset | | | | | | pending, not built |
 | flow_setup, flow_hold, flow_derate, flow_routing | | | | | | pending, flow not built |
 
-The mismatch row's seeds 1, 3, 4 and 5 and the converter's start-up and tuning rows had not finished when this stop
-ended, and their figures will be in the CI run of this landing. The tuning rows above come from
+In the CI run the mismatch seeds 2 to 5 gave 40.82, 43.44, 45.64 and 42.93 dB. Seed 1 ran into the bench's
+time-out of 60 minutes then in force, and the converter's tuning rows had not finished when this stop ended, so
+their figures will be in the CI run of this landing. The tuning rows above come from
 `signoff sim signoff/liaripple.toml tuning --corner CORNER --out build/tune_d_CORNER` (commit 3c246f5, and at slow
 commit 8713c14) with the drawn ring and the schematic transconductor. The drawn transconductor moves them by less
 than 0.1 step (tt and fast of the CI run of signoff/transconductor.toml). In that CI run the tuning deck's operating
