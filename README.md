@@ -56,8 +56,8 @@ counts and documents. Rows marked pending stand in signoff/pending with their re
 | flow_setup, flow_hold, flow_derate, flow_routing | | | | | | pending, flow not built |
 
 In the CI run the mismatch seeds 2 to 5 gave 40.82, 43.44, 45.64 and 42.93 dB. Seed 1 ran into the bench's
-time-out of 60 minutes then in force, and the converter's tuning rows had not finished when this stop ended, so
-their figures will be in the CI run of this landing. The tuning rows above come from
+time-out of 60 minutes then in force. The converter's tuning rows gave 2.59 to 13.89 steps at tt and 2.22 to 13.46
+at fast in the CI run (extracted core), and its slow corner ran the old deck, whose operating point failed there. The tuning rows above come from
 `signoff sim signoff/liaripple.toml tuning --corner CORNER --out build/tune_d_CORNER` (commit 3c246f5, and at slow
 commit 8713c14) with the drawn ring and the schematic transconductor. The drawn transconductor moves them by less
 than 0.1 step (tt and fast of the CI run of signoff/transconductor.toml). In that CI run the tuning deck's operating
