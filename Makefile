@@ -120,7 +120,7 @@ test: pytest signoff
 
 # The ring at zero control current for 20 us, five mismatch seeds at the
 # slow and fast corners, two runs at once. A ring that stops fails the run.
-overload: deps
+overload: deps layout
 	$(SIGNOFF) sim $(OVERLOAD) overload -j 2 --out build/overload
 
 # Each block's shortest bench once at every crossing, two runs at once. The

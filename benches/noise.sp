@@ -8,6 +8,12 @@
 * operating point and combined into an estimate by the post script. Every part
 * is its own copy, so each .noise run sees only the devices it asks about.
 
+* At ss with bcs passives, -40 C and 1.14 V the operating point failed gmin
+* and source stepping and was found only by the transient fallback. A shunt of
+* 10 GOhm on every node (its current noise is 1.3 fA/rtHz, under a millionth
+* of the figures here) lets the Newton iteration converge.
+.options rshunt=1e10
+
 vdd      vdda  0  {vdd}
 vhold    hold  0  0
 
