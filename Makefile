@@ -125,7 +125,7 @@ overload: deps layout
 
 # Each block's shortest bench once at every crossing, two runs at once. The
 # report is written even when a run fails, and make then fails after it.
-crossings: deps
+crossings: deps layout
 	@rm -rf build/crossings
 	$(MAKE) -j2 -k $(CROSSING_RUNS); \
 	  $(PYTHON) -m liaripple.crossings build/crossings doc/crossings.rst \

@@ -31,13 +31,15 @@
 vdd    vsup  0     {vdd}
 rdd    vsup  vdda  0.5
 
-* Rising edges at 1 ns and 26 ns, each high for half the 5 ns period. The
+* Rising edges at 1 ns and 51 ns, each high for half the 5 ns period. The
 * first sets the SR latches away from their metastable point and the second
 * is measured. A minimum buffer at its switching point settles on the two
-* sampler gates with a time constant of about 6 ns at ss 105 C, so the
-* flipped overdrive needs the 21 ns between the flip and the second edge.
+* sampler gates with a time constant of about 6 ns at ss 105 C and 12 ns at
+* ss -40 C with bcs passives at 1.14 V, so the flipped overdrive gets 46 ns
+* between the flip and the second edge, which leaves under 2% of the 2 mV
+* flip. With 21 ns the second crossing saw 0.67 mV instead of 1 mV.
 vclk   csrc  0     pwl(0 0 0.975n 0 1.025n {vdd} 3.475n {vdd} 3.525n 0
-+                      25.975n 0 26.025n {vdd} 28.475n {vdd} 28.525n 0)
++                      50.975n 0 51.025n {vdd} 53.475n {vdd} 53.525n 0)
 rclk   csrc  clk   50
 
 * ------------------------------------------------------------------------------
@@ -132,7 +134,7 @@ alterparam p8_second = $p8_high
 reset
 
 save clk ph0 ph8 xbank.b0 xbank.b8 vdda
-tran 1p 31n 0 5p
+tran 1p 56n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata decision.dat clk ph0 ph8 xbank.b0 xbank.b8 vdda

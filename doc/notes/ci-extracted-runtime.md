@@ -6,7 +6,9 @@ In `bash .ci/run` on a clean clone of commit 9f71918 the SNDR runs on the extrac
 
 ## 2 Cause
 
-The extracted netlists add about 900 fF of wiring in many small capacitors to the ring and the transconductor, so each time point costs more than on the schematic, and the stock ngspice build is slow. The three configurations ran side by side with 5, 2 and 1 jobs, so the drawn cells' cores were left idle once their runs ended.
+Measured with ngspice's `rusage all` on the slow-corner deck and cells of that CI run, cut to 60 ns (one thread, machine shared with four other runs): 84% of the time is the loading of the device models (65 s of 78 s), 3.3 Newton iterations a time point, and 57 time points a nanosecond, so the 20 ps maximum step sets the step count. The matrix factor and solve take under 10%, and the KLU solver in place of Sparse saves 7%. The extraction writes every finger as its own device, so the transconductor has 133 devices against the schematic's 10 and the ring 209 against 146, and the deck holds 810 devices where the schematic had about 500. Each device costs about 6.4 us an iteration. The 559 wiring capacitors cost little. Removing the logic's co-simulation saved 12% (its events reject about 10% of the time points).
+
+Two levers were measured on the same cut deck and not taken into the product, because every change of the integration moves a noise-free 256-clock SNDR by up to 2 dB (DR4) and the typical corner has 0.12 dB of margin: merging each device's parallel fingers back into one (810 to 621 devices) cut the load time by 26%, with the same time points; the trapezoidal rule with a 50 ps maximum step cut the whole run by 29% over 300 ns.
 
 ## 3 Fix
 
