@@ -23,6 +23,7 @@ OVERLOAD  := benches/overload.toml
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := input noise tuning decision
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
+CROSSING_JOBS    ?= 4
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/status))
 
 .PHONY: all deps cosim layout layout-deps layout-plot convert plots tables pytest signoff test overload crossings clean
@@ -123,11 +124,11 @@ test: pytest signoff
 overload: deps layout
 	$(SIGNOFF) sim $(OVERLOAD) overload -j 2 --out build/overload
 
-# Each block's shortest bench once at every crossing, two runs at once. The
+# Each block's shortest bench once at every crossing, four runs at once. The
 # report is written even when a run fails, and make then fails after it.
 crossings: deps layout
 	@rm -rf build/crossings
-	$(MAKE) -j2 -k $(CROSSING_RUNS); \
+	$(MAKE) -j$(CROSSING_JOBS) -k $(CROSSING_RUNS); \
 	  $(PYTHON) -m liaripple.crossings build/crossings doc/crossings.rst \
 	    "make crossings" $(CROSSING_BENCHES)
 

@@ -19,3 +19,15 @@ The figures below are from the schematic with wire loads, made by `signoff sim b
 The ring still oscillates at full swing after 20 us at every seed of both corners, in its fundamental mode (p4 a quarter period behind p0 at slow seeds 1 and 2, the two checked). With the maximum step of 0.5 ns each run took 6 to 7 minutes on one thread, with the machine shared by other runs (34.5 minutes for the five slow seeds in turn).
 
 The floor-only frequency spreads by a factor of 1.6 over five seeds at the slow corner (1.7 to 2.8 steps a clock), and it is above the 12% of the centre current that the architecture's range budget assumes for the floor (section 4.1). The small floor master of the ring (0.5 um by 0.26 um) is the likely source of the spread. Neither carries a row, and both bear on ring_steps_low at +80 mV, which the tuning bench measures.
+
+## 3 Rerun on the drawn ring
+
+After the ring was resized and drawn, `make overload` (commit bdd5302, benches/overload.toml with the ring's layout key, so the extracted ring with mismatch, the bias tree from its schematic) gave the figures below. Every seed at both corners still oscillates at full swing after 20 us at zero control current.
+
+| Seed | slow: edges_end | slow: frequency | fast: edges_end | fast: frequency |
+|---|---|---|---|---|
+| 1 | 59 | 29.6 MHz | 42 | 21.0 MHz |
+| 2 | 82 | 41.0 MHz | 54 | 27.2 MHz |
+| 3 | 82 | 41.1 MHz | 54 | 27.1 MHz |
+| 4 | 60 | 30.2 MHz | 42 | 21.2 MHz |
+| 5 | 70 | 35.1 MHz | 48 | 24.4 MHz |
