@@ -24,14 +24,16 @@ xgm      vg  vb  isum  vcas  ictl  vdda  0  transconductor
 xwg      vg  0  cparasitic  c=5f
 xwb      vb  0  cparasitic  c=5f
 
-* The ring is held by its own enable, so its diode masters sit at a static
-* operating point while the input network's switch is open.
+* ictl is loaded by the ring's masters alone, which take all of its current
+* at the operating point, so the transconductor sits where it sits in the
+* converter while the input network's switch is open. With the drawn ring,
+* extracted and held by its enable, in their place, the operating point at
+* ff and at ss with bcs passives at -40 C was not found.
 vref     iref_src  0  {vdd}
 iref     iref_src  iref  10u
 rref     iref_src  iref  10meg
-vhold    hold  0  0
 xbias    iref  isum  vcas  ifloor  vdda  0  bias_tree
-xring    ictl  ifloor  hold  p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15  vdda  0  ring
+xmaster  ictl  ifloor  vp  vdda  0  ring_bias
 xwc      ictl  0  cparasitic  c=5f
 
 .control

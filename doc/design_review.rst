@@ -69,7 +69,7 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
        high-pass corner at 24 kHz at the fast corner.
      - medium
      - R_b is 1.05 MOhm of rhigh with 14.7 pF of cmim.
-     - input bench, .ac of the input network loaded by the transconductor and the held ring (row input_highpass).
+     - input bench, .ac of the input network loaded by the transconductor, whose output the ring's masters take (row input_highpass).
    * - DR7
      - The slow-corner gain used the bcs resistors, but the locked slow corner is wcs, which leaves 24% of margin.
      - medium
