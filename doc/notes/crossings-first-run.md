@@ -10,4 +10,4 @@ The ring's schematic carries no wire loads, and the converter's rows run the dra
 
 ## 3 Fix
 
-benches/crossings.toml takes the ring and the transconductor from their drawing, as the converter's configuration does, and `make crossings` draws the core first. The noise deck loads ictl with the ring's masters alone. The decision bench's second edge is at 51 ns, 46 ns after the flip, which holds the overdrive within its 10% at every corner and crossing. The cold decision time stands in signoff/pending (decision_cold): the code is still right there, because the word is registered 2.5 ns after the sampling edge, but the sampler is not resized for the cold corner. In the second run of `make crossings`, on the drawn core, the input bench found no operating point at ff, 1.26 V, -40 C and at ss, 1.14 V, -40 C with bcs passives, with the drawn ring held in its deck; the input deck now loads ictl with the ring's masters too, and its five runs were made again by the same make rule after that change (the other three corners' figures did not move: 8.45, 16.88 and 8.46 kHz). That run is recorded in doc/crossings.rst. Its one new miss, the range at the fast, cold crossing, has its own note.
+benches/crossings.toml takes the ring and the transconductor from their drawing, as the converter's configuration does, and `make crossings` draws the core first. The noise deck loads ictl with the ring's masters alone. The decision bench's second edge is at 51 ns, 46 ns after the flip, which holds the overdrive within its 10% at every corner and crossing. The cold decision time stands in signoff/pending (decision_cold): the code is still right there, because the word is registered 2.5 ns after the sampling edge, but the sampler is not resized for the cold corner. In the second run of `make crossings`, on the drawn core, the input bench found no operating point at ff, 1.26 V, -40 C and at ss, 1.14 V, -40 C with bcs passives, with the drawn ring held in its deck; the input deck now loads ictl with the ring's masters too, and its five runs were made again by the same make rule after that change. That run is recorded in doc/crossings.rst. Its one new miss, the range at the fast, cold crossing, has its own note.
