@@ -61,9 +61,9 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
        CI limit.
      - high
      - The SNDR deck is budgeted at 10 minutes on one thread at the slow corner. Faults aim at short benches.
-     - the SNDR deck's run time at the slow corner (919 s on one thread in the CI run, with the stock ngspice build
-       that CI uses, which misses the budget and is listed in signoff/pending) and the whole CI time, both written in
-       the README.
+     - the SNDR deck's run time and the whole CI time, written in the README at every landing. In the CI run of
+       commit 4d546b9 an SNDR run on the extracted core took 25 to 39 minutes of wall time with eight sharing 8
+       cores, over the budget; signoff/pending lists it.
    * - DR6
      - rhigh falls to 0.833 of its 27 C value at 105 C on top of its bcs spread, so 0.8 MOhm with 14.7 pF puts the
        high-pass corner at 24 kHz at the fast corner.
@@ -160,4 +160,5 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
      - medium
      - Benches share no results, the time is measured and recorded, faults aim at short benches, and the whole CI
        is held under 60 minutes.
-     - the CI time and the SNDR deck's time recorded in the README at every landing.
+     - the CI time and the SNDR deck's time recorded in the README at every landing: 2612 s for the whole of
+       .ci/run on a clean clone of commit 4d546b9, over the aim and under the bound (signoff/pending, sndr_runtime).

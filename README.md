@@ -29,77 +29,75 @@ noise is shaped by (1 - z^-1).
 
 The core (the ring and the transconductor) is drawn by the gdstk scripts under layout/, passes DRC and LVS, and every
 converter row simulates its extracted netlist. The input network, the bias tree and the sampler bank stay schematics
-with estimated wire loads. The table below gives each row of the specification with its figure. Figures marked CI
-come from `bash .ci/run` on a clean clone of commit 9f71918, which took longer than this stop allowed, so the rows
-that it had not reached are given from design runs (`signoff sim signoff/liaripple.toml BENCH --corner CORNER`) at
-the commits named below. The later commits change only the tuning deck's convergence option, the sign-off job
-counts and documents. Rows marked pending stand in signoff/pending with their reason.
+with estimated wire loads; because those blocks have no layout, `signoff` labels the converter's rows "met on the
+schematic" although the core in them is the extracted one. Every figure in the table below comes from `bash .ci/run`
+on a clean clone of commit 4d546b9 with an empty HOME (2612 s on 8 cores, SIGNOFF PASS for the drawn ring and the
+drawn transconductor, SIGNOFF OPEN for the converter with only the rows of the model, the logic bench, the reset
+test and the flow open). Rows marked pending stand in signoff/pending with their reason.
 
-| Row | Limit | tt | slow | fast | Source | Status |
+| Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| sndr_typical (dB) | 43 min | 43.12 | | | CI, extracted core | met |
-| sndr_corners (dB) | 38 min | 43.12 | 43.24 | 44.77 | CI, extracted core | met |
-| sndr_mismatch (dB, 5 seeds at tt) | 38 min | 40.82 to 45.64 (seeds 2 to 5) | | | CI, extracted core, seed 1 timed out | see below |
-| gain (counts/mV) | 0.05 min | 0.0722 | 0.0608 | 0.0745 | CI, extracted core | met |
-| power (mW) | 1.2 max | 0.918 | (0.697) | (1.217) | CI, extracted core, binds at tt | met |
-| input_highpass (kHz) | 20 max | 9.70 | 6.15 | 16.87 | CI, schematic | met |
-| ring_startup (ns), converter | 100 max | 49.50 | 68.48 | 38.00 | CI, extracted core | met |
-| ring_startup (ns), drawn ring alone | 100 max | 37.40 | 39.13 | 36.90 | CI, signoff/ring.toml, extracted | met |
-| ring_steps_low (steps) | 1 min | 2.59 | 2.91 | 2.22 | design runs, extracted ring | see below |
-| ring_steps_high (steps) | 15 max | 13.90 | 12.48 | 13.46 | design runs, extracted ring | see below |
-| ring_steps_high (steps), drawn transconductor | 15 max | 13.89 | | 13.46 | CI, signoff/transconductor.toml, extracted | pending, tool |
-| decision_time (ns, slow at 105 C) | 1.2 max | | 0.978 | | design run, schematic with wire loads | met |
-| noise (uV rms, estimate) | 180 max | 92.2 | | | design run, schematic | met |
-| noise_stretch (uV rms, estimate) | 120 max | 92.2 | | | design run, schematic | met |
+| sndr_typical (dB) | 43 min | 43.12 | | | extracted core | met |
+| sndr_corners (dB) | 38 min | 43.12 | 43.24 | 44.77 | extracted core | met |
+| sndr_mismatch (dB, 5 seeds at tt) | 38 min | 46.54, 40.82, 43.44, 45.64, 42.93 | | | extracted core | met |
+| gain (counts/mV) | 0.05 min | 0.0722 | 0.0608 | 0.0745 | extracted core | met |
+| power (mW) | 1.2 max, tt | 0.918 | (0.697) | (1.217) | extracted core | met |
+| input_highpass (kHz) | 20 max | 9.70 | 6.14 | 16.88 | schematic input network, extracted transconductor | met |
+| ring_startup (ns), converter | 100 max | 49.50 | 68.48 | 38.00 | extracted core | met |
+| ring_startup (ns), drawn ring alone | 100 max | 37.40 | 39.13 | 36.90 | extracted ring (signoff/ring.toml) | met |
+| ring_steps_low (steps) | 1 min | 2.59 | 2.91 | 2.22 | extracted core | met |
+| ring_steps_high (steps) | 15 max | 13.89 | 12.47 | 13.46 | extracted core | met |
+| ring_steps_high (steps), drawn core alone | 15 max | 13.62 | 12.37 | 13.31 | extracted (signoff/transconductor.toml) | met |
+| decision_time (ns, slow at 105 C) | 1.2 max | | 0.975 | | schematic with wire loads | met |
+| noise (uV rms, estimate) | 180 max | 84.7 | 83.0 | 88.9 | extracted transconductor, schematic input, stage and masters | met |
+| noise_stretch (uV rms, estimate) | 120 max | 84.7 | 83.0 | 88.9 | as noise | met |
 | model_agreement, model_closed_form, model_hd3 | | | | | | pending, model not built |
 | logic_bench, logic_reset | | | | | | pending, not built |
 | flow_setup, flow_hold, flow_derate, flow_routing | | | | | | pending, flow not built |
 
-In the CI run the mismatch seeds 2 to 5 gave 40.82, 43.44, 45.64 and 42.93 dB. Seed 1 ran into the bench's
-time-out of 60 minutes then in force. The converter's tuning rows gave 2.59 to 13.89 steps at tt and 2.22 to 13.46
-at fast in the CI run (extracted core), and its slow corner ran the old deck, whose operating point failed there. The tuning rows above come from
-`signoff sim signoff/liaripple.toml tuning --corner CORNER --out build/tune_d_CORNER` (commit 3c246f5, and at slow
-commit 8713c14) with the drawn ring and the schematic transconductor. The drawn transconductor moves them by less
-than 0.1 step (tt and fast of the CI run of signoff/transconductor.toml). In that CI run the tuning deck's operating
-point at slow did not converge with the drawn transconductor. Commit 5787664 changed the deck's node shunt to
-10 GOhm, with which the operating points at all three corners converge, and the whole run at slow on the drawn ring
-and the drawn transconductor (`signoff sim signoff/liaripple.toml tuning --corner slow --out build/tune_e_slow`)
-gives 2.91 to 12.47 steps, 0.0616 counts/mV and k2/k1 of +0.05 per volt. The decision row comes from
-`signoff sim signoff/liaripple.toml decision --corner slow --at temp=105` at commit 29380de, and the noise row from
-`signoff sim signoff/liaripple.toml noise --corner tt --schematic` at commit ef0b986, before the centre current was set to 20 units (the estimate from .noise,
-because ngspice has no periodic noise analysis).
+The noise figures are estimates from .noise at the operating point, because ngspice has no periodic noise analysis.
+The power row binds at tt alone; the slow and fast figures in parentheses are the same sndr runs' supply power,
+and the fast corner's is above the typical limit, which the specification does not apply there. Every sndr record of
+the run had 0 rejected words.
 
-The tuning bench at the same design runs gives the curve in the table below (extracted ring, schematic
-transconductor). The centre's spread between slow and fast is a ratio of 1.11.
+The tuning bench of the same CI run gives the curve in the table below (extracted core, driven from the rail through
+the input network). The centre's spread between slow and fast is a ratio of 1.11.
 
-| Corner | Centre (steps) | Gain (counts/mV) | k2/k1 (1/V) | k3/k1 (1/V^2) | Steps at -80 mV | Steps at +80 mV | Steps at +0.3 V |
-|---|---|---|---|---|---|---|---|
-| tt | 7.73 | 0.0739 | +0.14 | -2.8 | 13.90 | 2.59 | 2.36 |
-| slow | 6.96 | 0.0616 | +0.06 | -0.6 | 12.48 | 2.91 | 2.72 |
-| fast | 7.71 | 0.0776 | -0.16 | -7.9 | 13.46 | 2.22 | 1.89 |
+| Corner | Centre (steps) | Gain (counts/mV) | m = G/c (1/mV) | k2/k1 (1/V) | k3/k1 (1/V^2) | Steps at -80 mV | Steps at +80 mV | Steps at +0.3 V | Steps at -0.3 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.73 | 0.0738 | 0.0096 | +0.15 | -2.7 | 13.89 | 2.59 | 2.36 | 22.2 |
+| slow | 6.96 | 0.0616 | 0.0089 | +0.05 | -0.9 | 12.47 | 2.91 | 2.71 | 20.1 |
+| fast | 7.71 | 0.0776 | 0.0101 | -0.16 | -7.8 | 13.46 | 2.22 | 1.89 | 21.7 |
 
-The power row binds at tt alone. The same sndr runs drew 0.697 mW at slow and 1.217 mW at fast, above the typical
-limit, which the specification does not apply there.
-
-The drawn cells are listed in the table below (CI run of commit 9f71918).
+The drawn cells are listed in the table below (same CI run; the wiring is the sum of the capacitors in the extracted netlists that it wrote).
 
 | Cell | Area | DRC | LVS | Extracted wiring |
 |---|---|---|---|---|
-| ring | 93.56 um x 75.38 um (7052.6 um2) | 0 errors | match | 535 fF, 17.4 to 20.2 fF a phase |
-| transconductor | 151.56 um x 25.57 um (3875.4 um2) | 0 errors | match | 364 fF |
+| ring | 93.56 um x 75.38 um (7052.6 um2) | 0 errors | match | 535 fF in 486 capacitors, 16.5 to 20.2 fF on each phase node |
+| transconductor | 151.56 um x 25.57 um (3875.4 um2) | 0 errors | match | 360 fF in 73 capacitors |
 
 ![Ring layout](doc/plots/ring_layout.png)
 
 ![Transconductor layout](doc/plots/transconductor_layout.png)
 
-The keepers' overload run (DR9, `make overload`, schematic with wire loads, before the ring was resized) held ictl at
-vssa for 20 us with five mismatch seeds. Every seed at the slow and the fast corner still oscillated at full swing at
-the end, at 21.8 to 34.7 MHz (slow) and 15.8 to 22.3 MHz (fast). The run was not repeated on the resized and drawn
-ring. The crossings target (`make crossings`) is built, but its run on the present circuits is not made yet.
+The ring's sign-off run plants two faults, the via left out of the drawn ring's closing crossover and a slip in the
+schematic's loop, and LVS catches both (faults 2 of 2 passed in the CI run above).
 
-In the CI run of commit 9f71918 an SNDR run took 45 to 60 minutes of wall time on a machine running eight or more
-simulations at once, against the design review's 10 minutes on one thread (DR5), and the whole run took longer than
-the 100 minutes left in this stop. The earlier landing's CI took 37 minutes. The spectrum below is written by `make`
+The keepers' overload run (DR9, `make overload` at commit bdd5302, extracted ring with mismatch) held ictl at vssa
+for 20 us with five seeds. Every seed at the slow and the fast corner still oscillated at full swing at the end, at
+29.6 to 41.1 MHz (slow) and 21.0 to 27.2 MHz (fast); doc/notes/ring-overload.md gives each seed.
+
+`make crossings` (commit 9c7bacd, drawn core, doc/crossings.rst) ran each block's shortest bench at the five crossings
+of the specification's ranges. The input corner stays within 8.45 to 16.88 kHz and the noise estimate within 73.0 to
+99.2 uV. The tuning bench gives 2.07 to 15.09 steps: at ff, 1.26 V, -40 C with bcs passives the ring advances 15.09
+steps at -80 mV, over the specification's 15, and k2/k1 reaches +0.37 per volt at ss, 1.14 V, 105 C. The sampler
+decides in 0.44 to 0.98 ns, except 1.46 ns at ss, 1.14 V, -40 C. The two misses stand in signoff/pending
+(crossing_steps_high_cold and decision_cold) with their notes under doc/notes/.
+
+In the CI run above each SNDR run took 25 to 26 minutes of wall time, and the first mismatch seed 39 minutes, with
+eight of them and the drawn cells' runs sharing 8 cores; the converter's sign-off took 2584 s and the whole of
+.ci/run 2612 s. That is under the design review's bound of 60 minutes but over its aim of 30, and the SNDR deck
+stays over its 10 minutes on one thread (DR5), which signoff/pending lists. The spectrum below is written by `make`
 (python/liaripple/plots.py) from the sndr record at tt.
 
 ![Shaped code spectrum at tt](doc/plots/spectrum_tt.png)

@@ -13,3 +13,7 @@ Two levers were measured on the same cut deck and not taken into the product, be
 ## 3 Fix
 
 The bench time-outs are 110 minutes for sndr and 90 for startup and tuning, and the converter's sign-off runs on all 8 cores with the drawn cells beside it. The SNDR deck's time stays over the design review's budget and is listed in signoff/pending.
+
+## 4 Later run
+
+In `bash .ci/run` on a clean clone of commit 4d546b9, with an empty HOME, each SNDR run on the extracted core took 25 to 26 minutes of wall time and the first mismatch seed 39 minutes, with eight of them and the drawn cells' runs sharing 8 cores; the converter's sign-off took 2584 s and the whole run 2612 s. The SNDR deck still misses its budget, and signoff/pending keeps it.
