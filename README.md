@@ -61,7 +61,9 @@ and the fast corner's is above the typical limit, which the specification does n
 the run had 0 rejected words.
 
 The tuning bench of the same CI run gives the curve in the table below (extracted core, driven from the rail through
-the input network). The centre's spread between slow and fast is a ratio of 1.11.
+the input network). The centre's spread between slow and fast is a ratio of 1.11. The architecture's target of
+|k2/k1| at most 0.13 per volt (section 4.1) is missed at tt and fast by 0.02 and 0.03 per volt, and stands in
+signoff/pending; the sndr records there give HD2 of -46.2 and -47.0 dBc.
 
 | Corner | Centre (steps) | Gain (counts/mV) | m = G/c (1/mV) | k2/k1 (1/V) | k3/k1 (1/V^2) | Steps at -80 mV | Steps at +80 mV | Steps at +0.3 V | Steps at -0.3 V |
 |---|---|---|---|---|---|---|---|---|---|
