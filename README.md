@@ -105,8 +105,10 @@ stays over its 10 minutes on one thread (DR5), which signoff/pending lists. The 
 ![Shaped code spectrum at tt](doc/plots/spectrum_tt.png)
 
 en must stay low until 30 ns after both supplies have settled, so that the input's settle divider brings vg to vb
-before the gate is released, and the start-up figures above use that sequence. While en is low the settle divider
-draws 0.75 mA from vdda. The logic's valid output rises at the sixth rising edge of clk after rst_n is released.
+before the gate is released (vg - vb of 3 mV after 30 ns in a schematic transient of the input network at tt, see
+doc/notes/input-settle-divider.md), and the start-up figures above use that sequence. While en is low the settle
+divider draws 0.75 mA from vdda (its design current, from the same note). The logic's valid output rises at the sixth
+rising edge of clk after rst_n is released (RTL in Icarus, tests/test_logic.py, run by CI).
 
 ## 2 Use
 
