@@ -20,13 +20,14 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # Runs outside CI, each with its own configuration outside signoff/
 OVERLOAD  := benches/overload.toml
+RECORDS   := benches/long_records.toml
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := input noise tuning decision
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
 CROSSING_JOBS    ?= 4
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/status))
 
-.PHONY: all deps cosim layout layout-deps layout-plot convert plots tables pytest signoff test overload crossings clean
+.PHONY: all deps cosim layout layout-deps layout-plot convert plots tables pytest signoff test overload crossings long-records flow flow-plot clean
 .DELETE_ON_ERROR:
 
 all: convert plots
@@ -136,6 +137,25 @@ build/crossings/%/status:
 	@mkdir -p $(dir $@)
 	$(SIGNOFF) sim $(CROSSINGS) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
 	  -j 1 --out $(dir $@)run > $(dir $@)sim.out 2>&1; echo $$? > $@
+
+# The model over 4096 clocks at each corner, with its block decks, three
+# corners at once. The report is written from the three runs.
+long-records: deps layout
+	@rm -rf build/long_records
+	@for corner in tt slow fast; do \
+	  ( $(SIGNOFF) sim $(RECORDS) records --corner $$corner -j 1 --out build/long_records/$$corner \
+	    > build/long_records.$$corner.out 2>&1 ) & \
+	done; wait
+	$(PYTHON) -m liaripple.long_records report build/long_records doc/long_records.rst doc/plots
+
+# The flow bench runs the same script in its own folder under sign-off.
+FLOW_GDS := build/flow/results/ihp-sg13g2/liaripple_logic/base/6_final.gds
+
+flow:
+	flow/run.sh build/flow
+
+flow-plot: flow
+	klayout -zz -r layout/picture.py -rd gds=$(FLOW_GDS) -rd png=doc/plots/logic_routed.png -rd style=routed
 
 clean:
 	rm -rf build

@@ -55,7 +55,10 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
      - high
      - The model starts from the transistor record's own state (ring phase at the first recorded clock, mean
        advance, gain at the tone) and takes its other parameters from the block benches at the same corner.
-     - not built yet: the model bench (row model_agreement) stands in signoff/pending.
+     - model bench (row model_agreement) at every corner: the replay takes the record's start phase, mean advance,
+       slow drift of the advance and gain, and the bench prints the model's own gain from the block decks and its
+       SNDR over 32 start phases. tests/test_model.py replays a record of the model itself with its own blocks
+       (0 dB) and doubles the curvature (HD2 6.02 dB higher).
    * - DR5
      - At 15 minutes an SNDR run, the sign-off run's critical path is four SNDR runs and the whole run reaches the
        CI limit.
@@ -107,7 +110,10 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
        two SNDR figures in agreement and the row met with the wrong gain only printed.
      - high
      - model.sndr_error_db adds the magnitude in dB of the block-derived gain against the recorded gain.
-     - not built yet: the model bench (row model_agreement) and its planted fault stand in signoff/pending.
+     - model bench (row model_agreement), which prints gain_error_db beside the replay. The planted fault
+       model_fit_gain halves the block-derived gain and is caught by the block-gain test of tests/test_model.py on
+       a closed-form tuning record (the model bench reruns the transistor SNDR deck at every corner, so the fault
+       is aimed at the shorter test).
    * - DR12
      - The main device's and the subtraction mirror's drains sat on ictl, the control master's diode node. At the
        fast corner the mirror lost its headroom, the offset reached 18.6 uA and k2/k1 -2.4 per volt, so the sndr
@@ -123,8 +129,10 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
      - high
      - The word is registered on the falling edge and again on the rising edge with no logic between, decoding has
        a full cycle and unwrapping one more.
-     - tests/test_logic.py checks the synthesised netlist for a logic-free half-cycle path. The flow rows
-       (flow_setup, flow_hold) are not built yet and stand in signoff/pending.
+     - tests/test_logic.py checks the synthesised netlist for a logic-free half-cycle path. The flow bench (rows
+       flow_setup, flow_hold, flow_derate, flow_routing) routes the logic with the kit's stock flow and times it at
+       the kit's slow and fast libraries with a 5% derate: the half-cycle path from word to held has 1.99 ns of
+       setup slack at the slow library (flow/run.sh, doc/notes/logic-flow.md).
    * - DR14
      - The centre and gain both scale with the ring's capacitance and swing, so a centre spread of 1.41 between slow
        and fast left no window between the slow corner's gain row and the fast corner's 15 steps.
@@ -138,16 +146,19 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
      - high
      - The replayed state is the centre of the set of states that reproduce every recorded sample, a linear
        programme over the quantisation intervals.
-     - not built yet: the model bench (row model_agreement) stands in signoff/pending.
+     - model bench (row model_agreement), which prints the largest violation (replay_margin_steps, negative when
+       no state reproduces every sample) and the samples that the replay misses. tests/test_model.py replays ideal
+       quantiser records from four start phases and reproduces every sample with 0 dB of SNDR difference.
    * - DR16
      - If a rejected word leaves the stored position at p[n-1], the next difference is twice the advance and the
        unwrapped phase is shifted for good (24 dB instead of 48.5 dB on an ideal quantiser).
      - high
      - A rejected word repeats the previous advance and moves the stored position on by it, modulo 16. The logic
        flags the word as rejected.
-     - the logic's Icarus testbench (tests/test_logic.py) checks the phase across rejected words, and the sndr
-       measurement prints rejected_words for its window. The self-checking bench around the model (row logic_bench)
-       is not built yet.
+     - the self-checking bench around the model (tests/logic/logic_bench.sv, row logic_bench) checks the phase and
+       the code after every rejected word against a reference written from the architecture, and the sndr
+       measurement prints rejected_words for its window. The bench fails on a decoder that accepts any word with an
+       edge, a majority term on the wrong neighbour and the advance's direction swapped (tests/test_logic_bench.py).
    * - DR17
      - Decoding in the half cycle left about 0.085 ns for wiring and skew after the 5% derate, and the kit's library
        has no negative-edge flip-flop.

@@ -109,3 +109,43 @@ def test_failed_operating_point_fails(tmp_path):
     assert noise.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
     (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
     assert noise.main({"SIGNOFF_DIR": str(tmp_path)}) == 1
+
+
+# ------------------------------------------------------------------------------
+# Estimate by the model
+# ------------------------------------------------------------------------------
+
+def phase_with_tone(amplitude_rail, frequency, k1=1e9, rail_gain=0.5, clocks=16384):
+    """Unquantised phase in steps for a rail tone seen through the gain."""
+    from liaripple import model
+    t = np.arange(clocks + 1) * model.T_CLK
+    omega = 2 * np.pi * frequency
+    return model.STEPS * (87.5e6 * t + k1 * rail_gain * amplitude_rail * np.sin(omega * t) / omega)
+
+
+def test_in_band_rms_known_answer():
+    from liaripple import model
+    frequency = 100 / (16384 * model.T_CLK)
+    rms = noise.in_band_rms(phase_with_tone(1e-3, frequency), 1e9, 0.5)
+    assert rms == pytest.approx(1e-3 / np.sqrt(2), rel=1e-3)
+    # a tone out of band counts for nothing
+    outside = 800 / (16384 * model.T_CLK)
+    assert noise.in_band_rms(phase_with_tone(1e-3, outside), 1e9, 0.5) < 1e-9
+    # a gain off by 2 is seen
+    assert noise.in_band_rms(phase_with_tone(1e-3, frequency), 1e9, 1.0) == pytest.approx(
+        0.5e-3 / np.sqrt(2), rel=1e-3)
+
+
+def test_in_band_rms_short_record_fails():
+    with pytest.raises(RecordError):
+        noise.in_band_rms(np.arange(20.0), 1e9, 0.5)
+
+
+def test_model_estimate_matches_white_density(tmp_path):
+    # white noise of 1e-15 V^2/Hz at the gate through a rail gain of 0.5 is
+    # 1e-15 * 4.9 MHz / 0.25 at the rail, to the record's statistics
+    found = noise.model_estimate(tmp_path, 1e-15, 0.0, 0.5)
+    expected = np.sqrt(1e-15 * 4.9e6 / 0.25)
+    assert found == pytest.approx(expected, rel=0.08)
+    found = noise.model_estimate(tmp_path, 0.0, 1e-15, 0.5)
+    assert found == pytest.approx(expected, rel=0.08)

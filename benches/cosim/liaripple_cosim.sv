@@ -58,8 +58,10 @@ module liaripple_cosim (
     // Written half a period after each rising edge, where its outputs are
     // settled. Every clock is written once the outputs are known, valid or
     // not, and a later unknown prints as x so that the record fails to read.
+    // Icarus 13 can return 1 from $isunknown of a concatenation whose bits
+    // are all known, so the reduction is tested for x instead.
     always @(negedge clk) begin
-        if (!$isunknown({valid, rejected, code, phase}) && rise_ps[ALIGN] >= 0)
+        if ((^{valid, rejected, code, phase}) !== 1'bx && rise_ps[ALIGN] >= 0)
             started = 1'b1;
         if (started) begin
             $fdisplay(record, "%0d %04h %0d %0d %0d %0d", rise_ps[ALIGN], captured[ALIGN],

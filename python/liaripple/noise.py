@@ -123,34 +123,97 @@ def column(columns, name, path):
     return columns[name]
 
 
+def read_parts(folder):
+    """The .noise spectra and the .ac transfer that the deck wrote."""
+    spectra = {}
+    for part in ("input", "gm"):
+        path = folder / f"noise_{part}.txt"
+        f, columns = read_wrdata(path)
+        spectra[part] = (f, column(columns, "inoise_spectrum", path))
+    path = folder / "noise_ring.txt"
+    f, columns = read_wrdata(path)
+    ring = stage_current_noise(f, column(columns, "inoise_spectrum", path))
+    path = folder / "noise_ac.txt"
+    f, columns = read_wrdata(path)
+    transfer = (f, column(columns, "rail_gain", path), column(columns, "gm", path),
+                column(columns, "mirror_ratio", path))
+    return spectra["input"], spectra["gm"], ring, transfer
+
+
+# ------------------------------------------------------------------------------
+# Estimate by the model
+# ------------------------------------------------------------------------------
+
+# The model is linear here, and both its input noise and its ring noise pass
+# through k1, so the estimate does not depend on the centre and k1 chosen.
+MODEL_CENTRE_HZ = 87.5e6
+MODEL_K1_HZ_PER_V = 1e9
+MODEL_CLOCKS = 16384
+MODEL_SEED = 20261222
+
+
+def white_densities(input_network, transconductor, ring, transfer):
+    """White densities at the gate with the band power of each part: the
+    input network and the transconductor as voltage noise, and the ring's
+    path current referred through the mirror and the transconductance."""
+    parts, factors = estimate(input_network, transconductor, ring, transfer)
+    gain = factors["rail_gain"]
+    width = BAND_HZ[1] - BAND_HZ[0]
+    gate = (parts["input_network"] + parts["transconductor"]) * gain ** 2 / width
+    ring_gate = parts["ring"] * gain ** 2 / width
+    return gate, ring_gate, gain
+
+
+def in_band_rms(phase_steps, k1, rail_gain):
+    """Rail-referred rms over the band of the first difference of an
+    unquantised phase record in steps."""
+    from liaripple import model
+    difference = np.diff(np.asarray(phase_steps, dtype=float))
+    difference = difference - difference.mean()
+    length = len(difference)
+    spectrum = np.fft.rfft(difference)
+    bins = np.arange(len(spectrum))
+    frequency = bins / (length * model.T_CLK)
+    inside = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
+    if np.count_nonzero(inside) < 10:
+        raise RecordError("the record is too short for the band")
+    gain = model.STEPS * model.T_CLK * k1 * model.sinc(np.pi * frequency * model.T_CLK) * rail_gain
+    power = 2 * np.abs(spectrum[inside]) ** 2 / length ** 2 / gain[inside] ** 2
+    return float(np.sqrt(power.sum()))
+
+
+def model_estimate(folder, gate_v2, ring_gate_v2, rail_gain, clocks=MODEL_CLOCKS):
+    """Rail-referred noise of the model with its quantiser removed."""
+    from liaripple import model
+    parameters = {"f0_hz": MODEL_CENTRE_HZ, "k1_hz_per_v": MODEL_K1_HZ_PER_V, "tones": 0,
+                  "noise": 1, "seed": MODEL_SEED, "input_noise_v2_per_hz": gate_v2,
+                  "fm_noise_hz2_per_hz": MODEL_K1_HZ_PER_V ** 2 * ring_gate_v2}
+    image = model.compile_model(folder)
+    record, _ = model.run(image, parameters, clocks + 1, folder)
+    return in_band_rms(record["phase_steps"], MODEL_K1_HZ_PER_V, rail_gain)
+
+
 def main(environ=os.environ):
+    from liaripple import model
     try:
         folder = run_folder(environ)
         check_run(folder, solved=r"^ring_node_v\s*=")
         operating_point((folder / "run.log").read_text(errors="replace"))
-        spectra = {}
-        for part in ("input", "gm"):
-            path = folder / f"noise_{part}.txt"
-            f, columns = read_wrdata(path)
-            spectra[part] = (f, column(columns, "inoise_spectrum", path))
-        path = folder / "noise_ring.txt"
-        f, columns = read_wrdata(path)
-        ring = stage_current_noise(f, column(columns, "inoise_spectrum", path))
-        path = folder / "noise_ac.txt"
-        f, columns = read_wrdata(path)
-        transfer = (f, column(columns, "rail_gain", path), column(columns, "gm", path),
-                    column(columns, "mirror_ratio", path))
-        parts, factors = estimate(spectra["input"], spectra["gm"], ring, transfer)
-    except RecordError as error:
+        input_network, transconductor, ring, transfer = read_parts(folder)
+        parts, factors = estimate(input_network, transconductor, ring, transfer)
+        gate, ring_gate, rail_gain = white_densities(input_network, transconductor, ring, transfer)
+        modelled = model_estimate(folder / "model", gate, ring_gate, rail_gain)
+    except (RecordError, model.ModelError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     for name, value in factors.items():
         print(f"{name} = {value:.6g}")
     for name, power in parts.items():
         print(f"{name}_uv = {np.sqrt(power) * 1e6:.4f}")
-    print(f"input_noise_uv = {np.sqrt(sum(parts.values())) * 1e6:.4f}")
-    print("noise: an estimate from .noise at the operating point, not a periodic noise analysis",
-          file=sys.stderr)
+    print(f"input_noise_integrated_uv = {np.sqrt(sum(parts.values())) * 1e6:.4f}")
+    print(f"input_noise_uv = {modelled * 1e6:.4f}")
+    print("noise: an estimate from .noise at the operating point, run through the model with its "
+          "quantiser removed, not a periodic noise analysis", file=sys.stderr)
     return 0
 
 

@@ -119,12 +119,12 @@ def unwrap(phase, code):
 # Spectrum
 # ------------------------------------------------------------------------------
 
-def fit_line(absolute):
+def fit_line(absolute, tone_bin=TONE_BIN):
     """Least-squares line of the phase, fitted with the tone and its harmonics."""
     n = np.arange(len(absolute), dtype=float)
     columns = [np.ones_like(n), n]
     for harmonic in range(1, HARMONICS + 1):
-        angle = 2 * np.pi * harmonic * TONE_BIN * n / len(absolute)
+        angle = 2 * np.pi * harmonic * tone_bin * n / len(absolute)
         columns += [np.cos(angle), np.sin(angle)]
     solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), absolute, rcond=None)
     if rank < len(columns):
@@ -132,9 +132,9 @@ def fit_line(absolute):
     return solution[0] + solution[1] * n
 
 
-def shaped_spectrum(absolute):
+def shaped_spectrum(absolute, tone_bin=TONE_BIN):
     """FFT of the circular first difference of the phase, less its line."""
-    residual = absolute - fit_line(absolute)
+    residual = absolute - fit_line(absolute, tone_bin)
     return np.fft.fft(residual - np.roll(residual, 1))
 
 

@@ -41,7 +41,7 @@ COLUMNS = ("p0", "vdda", "vg", "vb", "rail_src")
 # Levels of the staircase
 # ------------------------------------------------------------------------------
 
-def levels(t, rail):
+def levels(t, rail, expected=LEVELS_MV):
     """Spans (start, end) of every flat level of the rail source, keyed by its
     offset from the first level in whole mV."""
     flat = np.abs(np.diff(rail)) < FLAT_VOLTS
@@ -68,7 +68,7 @@ def levels(t, rail):
         if nominal in found:
             raise RecordError(f"rail level {nominal} mV stands twice")
         found[nominal] = (t[a], t[b])
-    missing = [mv for mv in LEVELS_MV if mv not in found]
+    missing = [mv for mv in expected if mv not in found]
     if missing:
         raise RecordError(f"no rail level at {missing} mV")
     return found

@@ -51,9 +51,21 @@ test and the flow open). Rows marked pending stand in signoff/pending with their
 | decision_time (ns, slow at 105 C) | 1.2 max | | 0.975 | | schematic with wire loads | met |
 | noise (uV rms, estimate) | 180 max | 84.7 | 83.0 | 88.9 | extracted transconductor, schematic input, stage and masters | met |
 | noise_stretch (uV rms, estimate) | 120 max | 84.7 | 83.0 | 88.9 | as noise | met |
-| model_agreement, model_closed_form, model_hd3 | | | | | | pending, model not built |
-| logic_bench, logic_reset | | | | | | pending, not built |
-| flow_setup, flow_hold, flow_derate, flow_routing | | | | | | pending, flow not built |
+| model_agreement (dB) | 2 max | 0.043 | | | model against extracted, see below | met at tt |
+| model_closed_form | 1e-6 max | 2.2e-8 | | | model, see below | met at tt |
+| model_hd3 (dBc, stretch) | -55 max | -65.1 | | | model, see below | met at tt |
+| logic_bench (failures) | 0 max | 0 | | | RTL in Icarus, see below | met |
+| logic_reset (unknown output bits) | 0 max | 0 | | | RTL in Icarus, see below | met |
+| flow_setup (ns, kit's slow / fast library) | 0 min | | 1.0862 | 1.0147 | routed, see below | met |
+| flow_hold (ns, kit's slow / fast library) | 0 min | | 0.2225 | 0.0679 | routed, see below | met |
+| flow_derate (%), flow_routing (violations) | 5 min, 0 max | 5.00, 0 | | | routed, see below | met |
+
+The model, logic and flow rows were built after that CI run. Their figures come from `signoff sim
+signoff/liaripple.toml model --corner tt`, `signoff sim signoff/liaripple.toml logic` and `flow/run.sh` (through
+`signoff sim ... flow`) on this revision; the model's noise estimate at tt is 84.07 uV (`signoff sim
+signoff/liaripple.toml noise --corner tt`, the model with its quantiser removed, fed by the same .noise densities
+whose direct integration gives 84.69 uV). doc/datasheet.rst lists every row with its source, the
+model's figures and its long records (doc/long_records.rst, `make long-records`).
 
 The noise figures are estimates from .noise at the operating point, because ngspice has no periodic noise analysis.
 The power row binds at tt alone; the slow and fast figures in parentheses are the same sndr runs' supply power,
@@ -120,13 +132,15 @@ layout/ and the kit's PCells, and `make layout-plot` renews the layout pictures.
 packages they import (numpy, scipy, matplotlib, pytest, and gdstk for the layout's Python) where they are missing.
 CI runs `bash .ci/run`, which calls `make test`.
 
-Two runs stay outside CI, each with its own configuration under benches/. `make overload` holds the ring at zero
+Three runs stay outside CI, each with its own configuration under benches/. `make overload` holds the ring at zero
 control current for 20 us with five mismatch seeds at the slow and fast corners (the keepers' overload case, DR9).
 `make crossings` runs each block's shortest bench at the five crossings of the specification's ranges and writes
-doc/crossings.rst.
+doc/crossings.rst. `make long-records` runs the model over 4096 clocks at each corner (SNDR against amplitude up to
+and past full scale, and a held full-scale droop on either side) and writes doc/long_records.rst and its plots.
+`make flow` runs the logic's OpenROAD flow into build/flow, and `make flow-plot` renews doc/plots/logic_routed.png.
 
 The project needs these tools of the machine: ngspice 45 with its d_cosim and Icarus (ivlng) libraries, Icarus
-Verilog, Yosys, KLayout with the klayout module of $PYTHON_EXE, Magic and Netgen (through `signoff`), the IHP SG13G2
+Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts under FLOW_HOME, KLayout with the klayout module of $PYTHON_EXE, Magic and Netgen (through `signoff`), the IHP SG13G2
 kit under PDK_ROOT, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
 
@@ -140,7 +154,9 @@ The folders hold the following.
 | benches/ | plain ngspice decks, one per bench that the limits name, the logic's d_cosim top, and the configurations of the runs outside CI |
 | layout/ | the gdstk scripts that draw the ring and the transconductor from the kit's PCells, and the picture script |
 | rtl/ | synthesisable SystemVerilog of the logic |
-| python/liaripple/ | measurements, sizing tables and plots |
+| model/ | the real-number SystemVerilog model of the ring and samplers, and its top for Python runs |
+| flow/ | the OpenROAD flow script of the logic, its settings and constraints |
+| python/liaripple/ | measurements, the model bench, sizing tables and plots |
 | signoff/ | the sign-off configurations, the copies of the locked limits, and pending |
 | tests/ | unit tests, generated cases (cases/), planted faults (faults/) |
-| doc/ | design review record, sizing tables, notes on design failures, plots |
+| doc/ | datasheet, design review record, long records, sizing tables, notes on design failures, plots |
