@@ -391,7 +391,9 @@ The drawn ring and transconductor, and the routed logic:
 10 Open items
 =============
 
-The items that are not met stand in signoff/pending with their reasons: the differential ring of a later revision,
-the SNDR deck's run time against the design review's budget, the sampler's decision time at the cold crossing
-(1.46 ns at ss, 1.14 V, -40 C), the ring's advance at the fast cold crossing (15.09 steps), and the architecture's
-target for the magnitude of k2/k1 at tt and fast.
+The items that are not met stand in signoff/pending with their reasons and the attempts made on each: the
+differential ring of a later revision, the SNDR deck's run time against the design review's budget (1254 s alone at
+tt), the sampler's decision time at the slow corner's own temperature of -40 C (1.476 ns, best of six resizings
+1.426 ns, doc/notes/decision-cold.md), the ring's advance at the fast, cold crossing (15.09 steps, three
+transconductor changes in doc/notes/crossing-fast-cold-range.md), and the architecture's target for the magnitude
+of k2/k1 at tt and fast.

@@ -10,4 +10,17 @@ The centre hardly moves between the crossings (6.75 to 7.96 steps), but the rati
 
 ## 3 Fix
 
-Not made yet. The advance at -80 mV is 15.09 steps, under 16, so the unwrapping still reads every advance right there; the specification's 1 to 15 steps is not met. Lowering the gain by the 1% to 2% that the crossing needs would cost the typical SNDR 0.1 to 0.2 dB, and sndr_typical has 0.12 dB of margin on the extracted core, so the fix has to take m's temperature spread out rather than scale the gain: stronger degeneration of the pair, or a reference current that tracks the pair's transconductance in the cold. The case stands in signoff/pending (crossing_steps_high_cold).
+Not made. The advance at -80 mV is 15.09 steps, under 16, so the unwrapping still reads every advance right there; the specification's 1 to 15 steps is not met. Lowering the gain by the 1% to 2% that the crossing needs would cost the typical SNDR 0.1 to 0.2 dB, and sndr_typical has 0.12 dB of margin on the extracted core, so the fix has to take m's temperature spread out rather than scale the gain: stronger degeneration of the pair, or a reference current that tracks the pair's transconductance in the cold. The case stands in signoff/pending (crossing_steps_high_cold).
+
+## 4 Attempts
+
+Three changes of the transconductor were run on copies of its schematic, with the drawn ring, on the tuning bench at this crossing and at tt (`signoff sim` on scratch configurations, stock ngspice). The table gives the largest advance at the crossing, and the gain and the ratio of gain to centre at both.
+
+| Attempt | Change | Steps at -80 mV, fast cold | Gain at tt (counts/mV) | m at fast cold / m at tt |
+|---|---|---|---|---|
+| 0 | none (schematic transconductor) | 15.10 | 0.0739 | 0.01147 / 0.00956 (1.20) |
+| 1 | degeneration 15% longer (rppd 7.8 um) | 14.38 | 0.0659 | 0.01028 / 0.00855 (1.20) |
+| 2 | main and dummy pair twice as wide | 15.11 | 0.0779 | 0.01201 / 0.01006 (1.19) |
+| 3 | attempts 1 and 2 together | 14.56 | 0.0695 | 0.01075 / 0.00899 (1.20) |
+
+No attempt moves the ratio of m between the crossing and tt: a stronger degeneration and a wider pair each scale the gain at both alike. Attempts 1 and 3 bring the crossing under 15 steps, but only by cutting the typical gain by 11% and 6%, which would lower the typical SNDR by about 1.0 and 0.5 dB against its margin of 0.12 dB. None is taken, and the best figure that keeps the typical gain is that of the present design, 15.09 steps.
