@@ -302,7 +302,7 @@ corners (1.08 V at 125 C and 1.32 V at -40 C), which enclose the converter's own
 =======
 
 The model (model/liaripple_model.sv) integrates the ring's phase in closed form through the cubic tuning curve
-f(v) = f0 + k1 v + k2 v^2 + k3 v^3, with a lag term lag d(v^2)/dt for the control nodes' delay, and applies the stage
+f(v) = f0 + k1 v + k2 v^2 + k3 v^3, with lag terms lag d(v^2)/dt and lag3 d(v^3)/dt for the control nodes' delay, and applies the stage
 delay deviations, white frequency noise of the ring, input noise, clock jitter, and the samplers' offsets and
 metastability window. It feeds the same logic RTL. Its parameters come from block runs of the extracted core that
 the model bench makes at each corner: the tuning deck (one period of the test tone at the gate), a mismatch run of

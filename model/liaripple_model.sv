@@ -21,13 +21,15 @@ module liaripple_model (
     // Parameters
     // -------------------------------------------------------------------------
 
-    // tuning curve f(v) = f0 + k1 v + k2 v^2 + k3 v^3 + lag d(v^2)/dt, v at the
-    // gate, and a slow drift of the centre, f0 + drift t + drift2 t^2
+    // tuning curve f(v) = f0 + k1 v + k2 v^2 + k3 v^3 + lag d(v^2)/dt
+    // + lag3 d(v^3)/dt, v at the gate, and a slow drift of the centre,
+    // f0 + drift t + drift2 t^2
     real f0_hz        = 87.5e6;
     real k1_hz_per_v  = 0.0;
     real k2_hz_per_v2 = 0.0;
     real k3_hz_per_v3 = 0.0;
     real lag_hz_s_per_v2 = 0.0;
+    real lag_hz_s_per_v3 = 0.0;
     real clock_hz     = 200e6;
     real drift_hz_per_s  = 0.0;
     real drift_hz_per_s2 = 0.0;
@@ -71,6 +73,7 @@ module liaripple_model (
         else if (name == "k2_hz_per_v2")          k2_hz_per_v2 = value;
         else if (name == "k3_hz_per_v3")          k3_hz_per_v3 = value;
         else if (name == "lag_hz_s_per_v2")       lag_hz_s_per_v2 = value;
+        else if (name == "lag_hz_s_per_v3")       lag_hz_s_per_v3 = value;
         else if (name == "clock_hz")              clock_hz = value;
         else if (name == "drift_hz_per_s")        drift_hz_per_s = value;
         else if (name == "drift_hz_per_s2")       drift_hz_per_s2 = value;
@@ -166,7 +169,7 @@ module liaripple_model (
         return ($sin(w * tb + theta) - $sin(w * ta + theta)) / w;
     endfunction
 
-    // Integral of f(v(t)) + lag d(v^2)/dt from ta to tb in cycles, where v
+    // Integral of f(v(t)) + lag d(v^2)/dt + lag3 d(v^3)/dt from ta to tb in cycles, where v
     // is the tones plus a constant c over the interval. The lag term stands
     // for the control nodes' delay, which follows the modulated current. The constant is one more component of
     // zero frequency, and the powers of v are expanded into sums and
@@ -213,7 +216,8 @@ module liaripple_model (
         return f0_hz * (tb - ta)
              + drift_hz_per_s * (tb ** 2 - ta ** 2) / 2.0 + drift_hz_per_s2 * (tb ** 3 - ta ** 3) / 3.0
              + k1_hz_per_v * linear + k2_hz_per_v2 * square + k3_hz_per_v3 * cube
-             + lag_hz_s_per_v2 * (input_at(tb, c) ** 2 - input_at(ta, c) ** 2);
+             + lag_hz_s_per_v2 * (input_at(tb, c) ** 2 - input_at(ta, c) ** 2)
+             + lag_hz_s_per_v3 * (input_at(tb, c) ** 3 - input_at(ta, c) ** 3);
     endfunction
 
     function automatic real input_at(input real t, input real c);

@@ -21,7 +21,7 @@ N = 256
 TONE_HZ = 3 * model.CLOCK_HZ / N
 DEVIATIONS = np.array([0.02, -0.01, 0.03, 0.0, 0.01, -0.02, 0.015, 0.0,
                        -0.01, 0.005, 0.02, -0.03, 0.01, 0.0, 0.012, -0.004])
-CURVED = {"f0_hz": 112 * model.CLOCK_HZ / N, "k1_hz_per_v": -1.0e9, "k2_hz_per_v2": 1.5e8, "lag_hz_s_per_v2": 4.0,
+CURVED = {"f0_hz": 112 * model.CLOCK_HZ / N, "k1_hz_per_v": -1.0e9, "k2_hz_per_v2": 1.5e8, "lag_hz_s_per_v2": 4.0, "lag_hz_s_per_v3": 60.0,
           "k3_hz_per_v3": -2e9, "start_steps": 0.37, "tones": 1, "tone_v_1": 0.025,
           "tone_hz_1": TONE_HZ, "tone_rad_1": 0.4}
 
@@ -52,7 +52,7 @@ def test_tuning_harmonics_match_closed_form(image, tmp_path):
 
 
 def test_bessel_spurs_match_closed_form(image, tmp_path):
-    linear = dict(CURVED, k2_hz_per_v2=0.0, k3_hz_per_v3=0.0, lag_hz_s_per_v2=0.0)
+    linear = dict(CURVED, k2_hz_per_v2=0.0, k3_hz_per_v3=0.0, lag_hz_s_per_v2=0.0, lag_hz_s_per_v3=0.0)
     linear.update({f"mismatch_steps_{k}": DEVIATIONS[k] for k in range(16)})
     measured = spectrum_of(image, linear, tmp_path)
     expected = model.bessel_spectrum(linear, DEVIATIONS, N, model.sample_times(1)[0])
@@ -67,7 +67,7 @@ def test_curvature_doubled_raises_hd2_by_6_db(image, tmp_path):
     def hd2(parameters):
         spectrum = np.abs(spectrum_of(image, parameters, tmp_path))
         return 20 * np.log10(spectrum[6] / spectrum[3])
-    static = dict(CURVED, lag_hz_s_per_v2=0.0)
+    static = dict(CURVED, lag_hz_s_per_v2=0.0, lag_hz_s_per_v3=0.0)
     rise = hd2(dict(static, k2_hz_per_v2=2 * CURVED["k2_hz_per_v2"])) - hd2(static)
     assert rise == pytest.approx(20 * np.log10(2), abs=0.01)
 
@@ -203,6 +203,7 @@ def test_block_gain_known_answer(tmp_path):
     assert blocks["k2_hz_per_v2"] == pytest.approx(k2, rel=0.03)
     assert blocks["k3_hz_per_v3"] == pytest.approx(k3, rel=0.1)
     assert blocks["lag_hz_s_per_v2"] == pytest.approx(tuning_record.LAG, rel=0.03)
+    assert blocks["lag_hz_s_per_v3"] == pytest.approx(tuning_record.LAG3, rel=0.1)
     assert blocks["tone_gain"] == pytest.approx(tuning_record.RAIL_GAIN, rel=1e-3)
     assert np.max(np.abs(deviations)) < 0.01
     amplitude = tuning_record.TONE_V * tuning_record.RAIL_GAIN

@@ -152,11 +152,16 @@ def tuning_spectrum(parameters, length, first_time_s):
         place(spectrum, harmonic * tone_hz, weight * rotation / 2, first_time_s)
         place(spectrum, -harmonic * tone_hz, weight * np.conj(rotation) / 2, first_time_s)
 
-    # lag d(v^2)/dt integrates to the difference of lag A^2/2 cos(2 psi)
-    lag = parameters.get("lag_hz_s_per_v2", 0.0)
-    weight = STEPS * lag * amplitude ** 2 / 2 * np.exp(2j * theta) * (1 - np.exp(-2j * omega * T_CLK))
-    place(spectrum, 2 * tone_hz, weight / 2, first_time_s)
-    place(spectrum, -2 * tone_hz, np.conj(weight) / 2, first_time_s)
+    # lag d(v^2)/dt integrates to the difference of lag A^2/2 cos(2 psi), and
+    # lag3 d(v^3)/dt to that of lag3 A^3 (3 cos(psi) + cos(3 psi)) / 4
+    lags = {2: parameters.get("lag_hz_s_per_v2", 0.0) * amplitude ** 2 / 2,
+            1: 0.75 * parameters.get("lag_hz_s_per_v3", 0.0) * amplitude ** 3,
+            3: 0.25 * parameters.get("lag_hz_s_per_v3", 0.0) * amplitude ** 3}
+    for harmonic, coefficient in lags.items():
+        weight = STEPS * coefficient * np.exp(1j * harmonic * theta) \
+            * (1 - np.exp(-1j * harmonic * omega * T_CLK))
+        place(spectrum, harmonic * tone_hz, weight / 2, first_time_s)
+        place(spectrum, -harmonic * tone_hz, np.conj(weight) / 2, first_time_s)
     return spectrum
 
 
@@ -249,14 +254,15 @@ def invert_measured(target, deviations):
     raise ModelError("the inverse of the measured phase did not converge")
 
 
-def harmonic_terms(times, amplitude, theta, tone_hz, k2, k3, lag=0.0):
+def harmonic_terms(times, amplitude, theta, tone_hz, k2, k3, lag=0.0, lag3=0.0):
     """Phase in steps of the second and third harmonics of the tuning curve
-    and of its lag."""
+    and of its lags."""
     omega = 2 * np.pi * tone_hz
     angle = omega * times + theta
     return STEPS * (k2 * amplitude ** 2 / (4 * omega) * np.sin(2 * angle)
                     + lag * amplitude ** 2 / 2 * np.cos(2 * angle)
-                    + k3 * amplitude ** 3 / (12 * omega) * np.sin(3 * angle))
+                    + k3 * amplitude ** 3 / (12 * omega) * np.sin(3 * angle)
+                    + lag3 * amplitude ** 3 / 4 * np.cos(3 * angle))
 
 
 def centre_state(absolute, times, tone_hz, deviations, harmonics):
@@ -285,25 +291,42 @@ def centre_state(absolute, times, tone_hz, deviations, harmonics):
     return result.x[width], result.x[:width]
 
 
-def replay_state(absolute, times, tone_hz, amplitude, k1_sign, k2, k3, deviations, rounds=4, lag=0.0):
+def replay_state(absolute, times, tone_hz, amplitude, k1_sign, k2, k3, deviations, rounds=4, lag=0.0,
+                 lag3=0.0):
     """Start state of a record: the centre of the states that reproduce every
     sample, with the harmonics of the tuning curve held at their block values
     and their phase following the fitted tone."""
     harmonics = np.zeros(len(absolute))
     for _ in range(rounds):
         margin, state = centre_state(absolute, times, tone_hz, deviations, harmonics)
-        c, d = state[4], state[5]
-        theta = math.atan2(d, c) + (0.0 if k1_sign > 0 else math.pi)
-        harmonics = harmonic_terms(times, amplitude, theta, tone_hz, k2, k3, lag)
+        theta, _ = tone_angle(state[4], state[5], amplitude, tone_hz, k1_sign, lag3)
+        harmonics = harmonic_terms(times, amplitude, theta, tone_hz, k2, k3, lag, lag3)
     return margin, state, theta, harmonics
 
 
-def replay_parameters(state, theta, times, amplitude, tone_hz, k1_sign, k2, k3, base, lag=0.0):
+def tone_angle(c, d, amplitude, tone_hz, k1_sign, lag3=0.0):
+    """Input angle theta and fundamental K1 A / w of the phase term
+    c sin(w t) + d cos(w t), which is 16 (K1 A / w sin(psi)
+    + 3/4 lag3 A^3 cos(psi)) with psi = w t + theta."""
+    omega = 2 * np.pi * tone_hz
+    quadrature = 0.75 * lag3 * amplitude ** 3
+    total = math.hypot(c, d) / STEPS
+    if total <= abs(quadrature):
+        raise ModelError("the tone's phase term is smaller than its lag part")
+    in_phase = k1_sign * math.sqrt(total ** 2 - quadrature ** 2)
+    # c sin + d cos = 16 R sin(w t + beta); 16 (P sin(psi) + Q cos(psi)) = 16 R sin(psi + atan2(Q, P))
+    beta = math.atan2(d, c)
+    theta = beta - math.atan2(quadrature, in_phase)
+    return theta, in_phase
+
+
+def replay_parameters(state, theta, times, amplitude, tone_hz, k1_sign, k2, k3, base, lag=0.0, lag3=0.0):
     """Model parameters that put the model's phase on the replayed state at
     the record's sample times. base holds the parameters that stay."""
     offset, advance, e2, e3, c, d = state
     omega = 2 * np.pi * tone_hz
-    fundamental = k1_sign * omega * math.hypot(c, d) / STEPS
+    _, in_phase = tone_angle(c, d, amplitude, tone_hz, k1_sign, lag3)
+    fundamental = omega * in_phase
     k1 = (fundamental - 0.75 * k3 * amplitude ** 3) / amplitude
     first = times[0]
     span = len(times) * T_CLK
@@ -321,14 +344,15 @@ def replay_parameters(state, theta, times, amplitude, tone_hz, k1_sign, k2, k3, 
                                 + fundamental / omega * (np.sin(angle) - np.sin(theta))
                                 + k2 * amplitude ** 2 / (4 * omega) * (np.sin(2 * angle) - np.sin(2 * theta))
                                 + k3 * amplitude ** 3 / (12 * omega) * (np.sin(3 * angle) - np.sin(3 * theta))
-                                + lag * amplitude ** 2 * (np.cos(angle) ** 2 - np.cos(theta) ** 2))
+                                + lag * amplitude ** 2 * (np.cos(angle) ** 2 - np.cos(theta) ** 2)
+                                + lag3 * amplitude ** 3 * (np.cos(angle) ** 3 - np.cos(theta) ** 3))
 
     wanted = offset + c * np.sin(omega * first) + d * np.cos(omega * first) \
-        + harmonic_terms(np.array([first]), amplitude, theta, tone_hz, k2, k3, lag)[0]
+        + harmonic_terms(np.array([first]), amplitude, theta, tone_hz, k2, k3, lag, lag3)[0]
     start = wanted - model_phase(first, 0.0)
     parameters = dict(base)
     parameters.update({"f0_hz": f0, "k1_hz_per_v": k1, "k2_hz_per_v2": k2, "k3_hz_per_v3": k3,
-                       "lag_hz_s_per_v2": lag, "drift_hz_per_s": drift1, "drift_hz_per_s2": drift2,
+                       "lag_hz_s_per_v2": lag, "lag_hz_s_per_v3": lag3, "drift_hz_per_s": drift1, "drift_hz_per_s2": drift2,
                        "start_steps": start, "tones": 1, "tone_v_1": amplitude,
                        "tone_hz_1": tone_hz, "tone_rad_1": theta})
     return parameters

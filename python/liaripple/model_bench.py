@@ -174,14 +174,16 @@ def tone_of(t, signal, tone_hz, window):
 
 def tuning_parameters(path, tone_hz=None, rail_amplitude=None):
     """Tuning curve at the tone from the ring's phase over one tone period:
-    f0, k1, k2 and k3 of the cubic, and the lag of the squared input.
+    f0, k1, k2 and k3 of the cubic, and the lags of the squared and cubed
+    input.
 
     With v = A cos(psi) at the gate, the frequency holds f0 + k2 A^2/2,
-    (k1 A + 3/4 k3 A^3) cos(psi), k2 A^2/2 cos(2 psi) - lag A^2 w sin(2 psi)
-    and k3 A^3/4 cos(3 psi). The lag term, lag d(v^2)/dt, is the control
-    nodes' delay, which follows the current that the signal modulates. psi
-    is taken from the fundamental of the frequency, so a plain delay of the
-    control path stays out of the lag."""
+    (k1 A + 3/4 k3 A^3) cos(psi) - 3/4 lag3 w A^3 sin(psi),
+    k2 A^2/2 cos(2 psi) - lag A^2 w sin(2 psi) and
+    k3 A^3/4 cos(3 psi) - 3/4 lag3 w A^3 sin(3 psi). The lag terms,
+    lag d(v^2)/dt and lag3 d(v^3)/dt, are the control nodes' delay, which
+    follows the current that the signal modulates. A plain delay of the
+    control path turns the whole tone and stays out of the lags."""
     tone_hz = tone_hz or TONE_HZ
     rail_amplitude = rail_amplitude or TONE_RAIL_V
     t, columns = read_wrdata(path)
@@ -200,17 +202,26 @@ def tuning_parameters(path, tone_hz=None, rail_amplitude=None):
     amplitude = abs(gate)
     lead = float(np.angle(harmonics[1] / gate))
     sign = 1.0 if abs(lead) < np.pi / 2 else -1.0
-    theta = np.angle(harmonics[1]) + (0.0 if sign > 0 else np.pi)
+
+    # lag3 d(v^3)/dt adds j 3/4 lag3 w A^3 to the fundamental as well, so
+    # the input angle and the third harmonic are found together
+    lag3 = 0.0
+    for _ in range(4):
+        quadrature = 0.75 * lag3 * omega * amplitude ** 3
+        in_phase = sign * np.sqrt(max(abs(harmonics[1]) ** 2 - quadrature ** 2, 0.0))
+        theta = np.angle(harmonics[1]) - np.arctan2(quadrature, in_phase)
+        third = harmonics[3] * np.exp(-3j * theta)
+        lag3 = third.imag / (0.75 * omega * amplitude ** 3)
     second = harmonics[2] * np.exp(-2j * theta)
-    third = harmonics[3] * np.exp(-3j * theta)
     k2 = 2 * second.real / amplitude ** 2
     k3 = 4 * third.real / amplitude ** 3
     return {
         "f0_hz": f_mean - k2 * amplitude ** 2 / 2,
-        "k1_hz_per_v": (sign * abs(harmonics[1]) - 0.75 * k3 * amplitude ** 3) / amplitude,
+        "k1_hz_per_v": (in_phase - 0.75 * k3 * amplitude ** 3) / amplitude,
         "k2_hz_per_v2": k2,
         "k3_hz_per_v3": k3,
         "lag_hz_s_per_v2": second.imag / (amplitude ** 2 * omega),
+        "lag_hz_s_per_v3": lag3,
         "tone_gain": amplitude / rail_amplitude,
         "slew_v_per_s": buffer_slew(t, columns, window),
     }, deviations
@@ -279,12 +290,14 @@ def agreement(image, folder, record_path, blocks, deviations, gate_amplitude):
     absolute, times, spectrum, last_edge = model.record_window(record_path)
     k1_sign = 1.0 if blocks["k1_hz_per_v"] + 0.75 * blocks["k3_hz_per_v3"] * gate_amplitude ** 2 > 0 else -1.0
     lag = blocks.get("lag_hz_s_per_v2", 0.0)
+    lag3 = blocks.get("lag_hz_s_per_v3", 0.0)
     margin, state, theta, _ = model.replay_state(absolute, times, TONE_HZ, gate_amplitude, k1_sign,
                                                  blocks["k2_hz_per_v2"], blocks["k3_hz_per_v3"],
-                                                 deviations, lag=lag)
+                                                 deviations, lag=lag, lag3=lag3)
     base = {f"mismatch_steps_{k}": deviations[k] for k in range(STEPS)}
     parameters = model.replay_parameters(state, theta, times, gate_amplitude, TONE_HZ, k1_sign,
-                                         blocks["k2_hz_per_v2"], blocks["k3_hz_per_v3"], base, lag=lag)
+                                         blocks["k2_hz_per_v2"], blocks["k3_hz_per_v3"], base, lag=lag,
+                                         lag3=lag3)
     start_stamp = int(round(times[0] * 1e12)) + model.RECORD_LAG_PS
     replay_db, replayed = model_sndr(image, parameters, folder, start_stamp, last_edge + 8)
     differences = np.diff(replayed) != np.diff(absolute)
@@ -322,7 +335,7 @@ def closed_form_error(image, parameters, deviations, folder):
     errors.append(model.largest_relative_error(model.difference_spectrum(record["phase_steps"]),
                                                expected, sndr.TONE_BIN))
 
-    spurs = dict(trial, k2_hz_per_v2=0.0, k3_hz_per_v3=0.0, lag_hz_s_per_v2=0.0)
+    spurs = dict(trial, k2_hz_per_v2=0.0, k3_hz_per_v3=0.0, lag_hz_s_per_v2=0.0, lag_hz_s_per_v3=0.0)
     spurs.update({f"mismatch_steps_{k}": deviations[k] for k in range(STEPS)})
     record, _ = model.run(image, spurs, CLOSED_FORM_LENGTH + 1, folder)
     expected = model.bessel_spectrum(spurs, deviations, CLOSED_FORM_LENGTH, first)
@@ -351,7 +364,7 @@ def block_parameters(folder, header, netlist, options):
     decision_s = decision_seconds(folder / "decision")
     parameters = {name: blocks[name] for name in
                   ("f0_hz", "k1_hz_per_v", "k2_hz_per_v2", "k3_hz_per_v3", "lag_hz_s_per_v2",
-                   "slew_v_per_s")}
+                   "lag_hz_s_per_v3", "slew_v_per_s")}
     tone_gain = blocks["tone_gain"]
     parameters.update(densities)
     parameters.update({

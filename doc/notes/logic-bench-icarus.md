@@ -19,3 +19,11 @@ The model advances 16 f0 / clock_hz steps a clock, so a step a clock is 12.5 MHz
 ## 3 Fix
 
 The bench writes each task output into a scalar and copies it into the array afterwards. The reset test holds each start value in a static variable of the register's width, forces each register from it and releases the force 1 ps later, which leaves the value in the register as a power-up state would. tests/logic/logic_bench.params sets f0_hz to 100e6.
+
+## 4 Limits of the benches
+
+Each mutation patch (tests/logic/mutations/ and tests/faults/logic_majority_neighbour.patch) was also run against the older testbench (tests/logic/liaripple_logic_tb.sv), and that testbench failed on every one of these forms too (11 to 30,292 failures). The forms of the three mutations that it had passed were not found again, so the comparison rests on these patches alone.
+
+A copy of the logic with the reset of the falling-edge word register removed passes both the logic bench and the reset test, because that register is overwritten before any output depends on it (the logic note, doc/notes/logic-decoder.md). Both benches read internal names of the logic (legal, accepted and the eleven registers that the reset test forces), so a renaming in the RTL must be followed in the benches.
+
+The comment above the word register in rtl/liaripple_logic.sv still says that the half-cycle path has no time to spare at the slow library. The routed flow now gives it 1.99 ns of setup slack there (doc/notes/logic-flow.md); the comment was left as it is in this revision.

@@ -10,6 +10,14 @@ The model bench replays the transistor SNDR record from the centre of the states
 | 2 | cubic and lag term from one period of the test tone | 0.088 steps | 41 | 47.95 dB | 4.87 dB |
 | 3 | as 2, with a slow drift of the advance in the replayed state | none (margin 0.0016 steps) | 0 | 43.12 dB | 0.04 dB |
 
+The same replay was then run on the slow and fast records of an interrupted CI run of commit 9fd5ebb (the SNDR deck is deterministic, so the model bench's own run gives the same records), with the block decks run at those corners outside sign-off. Slow gave 0.05 dB with every sample reproduced. Fast missed 16 samples, with a largest violation of 0.0012 steps, and gave 2.62 dB (44.77 dB against 47.32 dB), over the limit. The fast corner's third harmonic has a part in quadrature, which the cubic's k3 cannot hold, so a fourth attempt added a second lag term, lag3 d(v^3)/dt, taken from the quadrature part of the block run's third harmonic.
+
+| Attempt | Corner | Largest violation | Samples missed | Replay SNDR | sndr_error_db |
+|---|---|---|---|---|---|
+| 4 | tt | none (margin 0.0024 steps) | 0 | 43.12 dB | 0.04 dB |
+| 4 | slow | none (margin 0.0157 steps) | 0 | 43.24 dB | 0.05 dB |
+| 4 | fast | 0.00065 steps | 14 | 46.63 dB | 1.93 dB |
+
 ## 2 Causes
 
 The step deck started the operating point with en low and raised en at 5 ns. The input network's switch then left the gate 18 mV below the converter's own DC point, and that offset decays with the network's 14.7 us, so the curve was expanded about the wrong point (centre 9.07 steps against the record's 7.77). Starting from the operating point with en high, as the SNDR deck does, gave 7.75 steps.
@@ -20,4 +28,4 @@ Even with that, no state reproduced every sample, and a linear programme with al
 
 ## 3 Fix
 
-The model's tuning deck (benches/model/tuning.sp) drives the gate with the test tone through the input network from an operating point with en high, and the measurement fits the ring's phase, read at every sampler's decision instant, with three harmonics and the sixteen stage deviations. The replayed state holds the start phase, the mean advance and its slow drift, and the tone's two terms. The margin of 0.0016 steps at tt is thin, so the bench prints it (replay_margin_steps) and the samples that the replay misses at every corner.
+The model's tuning deck (benches/model/tuning.sp) drives the gate with the test tone through the input network from an operating point with en high, and the measurement fits the ring's phase, read at every sampler's decision instant, with three harmonics and the sixteen stage deviations. The replayed state holds the start phase, the mean advance and its slow drift, and the tone's two terms. The curve also carries lag3 d(v^3)/dt. At fast no state reproduces every sample yet: the violation of 0.00065 steps is about 0.5 ps of ring phase, and it leaves 14 samples and 1.86 dB of SNDR between the replay and the record, so the row holds there with 0.07 dB to spare. The margins are thin at every corner, so the bench prints the margin (replay_margin_steps, negative for a violation) and the samples that the replay misses.
