@@ -151,10 +151,9 @@ of 1.2 mW. The same runs give 0.697 mW at slow and 1.217 mW at fast, where the l
 6 Specification rows
 ====================
 
-The table gives every row of the specification with its figure at each corner. Unless stated otherwise the
-transistor figures come from `bash .ci/run` on a clean clone of commit 4d546b9 (extracted core), and the model,
-logic and flow figures from the `signoff sim` runs named in the last column. The CI run of the closing commit
-repeats every row; section 10 names it.
+The table gives every row of the specification with its figure at each corner. Every figure comes from
+`bash .ci/run` on a clean clone of commit ad13fca (3712 s, SIGNOFF PASS on every configuration), named CI ad13fca
+below.
 
 .. list-table::
    :header-rows: 1
@@ -170,97 +169,97 @@ repeats every row; section 10 names it.
      - 43.12
      -
      -
-     - extracted, CI 4d546b9
+     - extracted, CI ad13fca
    * - sndr_corners (dB)
      - 38 min
      - 43.12
      - 43.24
      - 44.77
-     - extracted, CI 4d546b9
+     - extracted, CI ad13fca
    * - sndr_mismatch (dB, 5 seeds at tt)
      - 38 min
      - 46.54, 40.82, 43.44, 45.64, 42.93
      -
      -
-     - extracted, CI 4d546b9
+     - extracted, CI ad13fca
    * - gain (counts/mV)
      - 0.05 min
      - 0.0722
      - 0.0608
      - 0.0745
-     - extracted, CI 4d546b9
+     - extracted, CI ad13fca
    * - power (mW)
      - 1.2 max at tt
      - 0.918
      - (0.697)
      - (1.217)
-     - extracted, CI 4d546b9
+     - extracted, CI ad13fca
    * - input_highpass (kHz)
      - 20 max
      - 9.70
      - 6.14
      - 16.88
-     - schematic input network, extracted transconductor, CI 4d546b9
+     - schematic input network, extracted transconductor, CI ad13fca
    * - ring_startup (ns)
      - 100 max
      - 49.50
      - 68.48
      - 38.00
-     - extracted, CI 4d546b9
+     - extracted, CI ad13fca
    * - ring_steps_low (steps)
      - 1 min
      - 2.59
      - 2.91
      - 2.22
-     - extracted, CI 4d546b9 (see section 10)
+     - extracted, CI ad13fca
    * - ring_steps_high (steps)
      - 15 max
      - 13.89
      - 12.47
      - 13.46
-     - extracted, CI 4d546b9
+     - extracted, CI ad13fca
    * - decision_time (ns, slow at 105 C)
      - 1.2 max
      -
      - 0.975
      -
-     - schematic with wire loads, CI 4d546b9
+     - schematic with wire loads, CI ad13fca
    * - noise (uV rms, estimate)
      - 180 max
      - 84.07
-     -
-     -
-     - model fed by .noise, `signoff sim signoff/liaripple.toml noise --corner tt`
+     - 82.46
+     - 88.24
+     - model fed by .noise, CI ad13fca
    * - noise_stretch (uV rms, estimate)
      - 120 max
-     - as noise
-     -
-     -
+     - 84.07
+     - 82.46
+     - 88.24
      - as noise
    * - model_agreement (dB)
      - 2 max
      - 0.043
-     -
-     -
-     - model against extracted, `signoff sim signoff/liaripple.toml model --corner tt`
+     - 0.050
+     - 1.929
+     - model against extracted, CI ad13fca
    * - model_closed_form
      - 1e-6 max
+     - 2.4e-8
+     - 2.4e-8
      - 2.2e-8
-     -
-     -
-     - model, same run
+     - model, CI ad13fca
    * - model_hd3 (dBc, stretch)
      - -55 max
-     - -65.1
-     -
-     -
-     - model, same run
+     - -63.5
+     - -65.9
+     - -56.1
+     - model, CI ad13fca
    * - logic_bench (failures)
      - 0 max
      - 0
      -
      -
-     - RTL in Icarus, `signoff sim signoff/liaripple.toml logic`
+     - RTL in Icarus, CI ad13fca
    * - logic_reset (unknown output bits)
      - 0 max
      - 0
@@ -272,7 +271,7 @@ repeats every row; section 10 names it.
      - 1.0147 (worst of both)
      - 1.0862
      - 1.0147
-     - routed, kit's slow and fast libraries, flow/run.sh
+     - routed, kit's slow and fast libraries (flow/run.sh, slow and fast columns from its reports), CI ad13fca
    * - flow_hold (ns)
      - 0 min
      - 0.0679 (worst of both)
@@ -295,7 +294,7 @@ repeats every row; section 10 names it.
 The noise figures are estimates: ngspice has no periodic noise analysis, so the densities come from .noise at the
 operating point of the divider, the transconductor and one ring stage, and the model with its quantiser removed
 turns them into in-band noise at the rail. The integration of the same densities without the model gives
-84.69 uV at tt (cross-check, same run). The flow's slow and fast columns are the kit's standard-cell
+84.69, 83.03 and 88.92 uV at tt, slow and fast (cross-check, same run). The flow's slow and fast columns are the kit's standard-cell
 corners (1.08 V at 125 C and 1.32 V at -40 C), which enclose the converter's own.
 
 7 Model
@@ -308,44 +307,77 @@ metastability window. It feeds the same logic RTL. Its parameters come from bloc
 the model bench makes at each corner: the tuning deck (one period of the test tone at the gate), a mismatch run of
 the ring with a fixed seed, the noise deck and the decision deck.
 
-The model bench's figures at tt are given in the table below (`signoff sim signoff/liaripple.toml model --corner
-tt`, this revision).
+The model bench's figures at each corner are given in the table below (CI ad13fca).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - slow
+     - fast
    * - transistor SNDR of the record (dB)
      - 43.12
+     - 43.24
+     - 44.77
    * - replay SNDR, noise off (dB)
      - 43.12
+     - 43.24
+     - 46.63
    * - replay margin (steps; negative is the largest violation)
-     - 0.0016
+     - 0.0024
+     - 0.0157
+     - -0.0007
    * - samples that the replay misses
      - 0
+     - 0
+     - 14
    * - recorded gain (counts/mV)
      - 0.07217
+     - 0.06076
+     - 0.07452
    * - model's own gain from the block runs (counts/mV)
      - 0.07182
+     - 0.06041
+     - 0.07389
    * - gain error (dB)
      - -0.043
-   * - sndr_error_db (SNDR difference plus gain error, magnitudes)
+     - -0.050
+     - -0.073
+   * - sndr_error_db
      - 0.043
+     - 0.050
+     - 1.929
    * - model SNDR over 32 start phases, own parameters (dB)
-     - 43.19 to 47.37
-   * - closed-form error, tuning harmonics / mismatch spurs
-     - 2.2e-8 / 8.9e-11
+     - 43.55 to 47.36
+     - 42.99 to 47.01
+     - 43.68 to 49.05
+   * - closed-form error
+     - 2.4e-8
+     - 2.4e-8
+     - 2.2e-8
    * - HD3 at 60 mVpp (dBc)
-     - -65.1
-   * - centre (steps), k2/k1 (1/V), k3/k1 (1/V^2)
-     - 7.764, +0.199, -2.08
+     - -63.5
+     - -65.9
+     - -56.1
+   * - centre (steps)
+     - 7.764
+     - 7.022
+     - 7.709
+   * - k2/k1 (1/V), k3/k1 (1/V^2)
+     - +0.199, -2.09
+     - +0.083, -1.13
+     - -0.043, -5.45
    * - stage deviations of the mismatch run, rms (steps)
      - 0.041
-   * - decision time at 1 mV (ns)
+     - 0.045
+     - 0.038
+   * - decision time at 1 mV at the corner's temperature (ns)
      - 0.653
+     - 1.476
+     - 0.430
 
-The model bench took 1228 s at tt on one otherwise idle core (SNDR deck and block decks side by side, stock ngspice).
+The model bench took 24 minutes of wall time at tt and 22 at slow and fast in that run, sharing the cores.
 
 With the quantiser removed, the model matches the closed-form tuning harmonics with the window sinc, and the delay
 mismatch's Bessel spurs through a linear curve, bin by bin (model_closed_form). The replay of the transistor record

@@ -172,4 +172,6 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
      - Benches share no results, the time is measured and recorded, faults aim at short benches, and the whole CI
        is held under 60 minutes.
      - the CI time and the SNDR deck's time recorded in the README at every landing: 2612 s for the whole of
-       .ci/run on a clean clone of commit 4d546b9, over the aim and under the bound (signoff/pending, sndr_runtime).
+       .ci/run on a clean clone of commit 4d546b9, and 3712 s for commit ad13fca with the model bench's three SNDR
+       decks, over the bound by 112 s (signoff/pending, sndr_runtime). The model bench's block decks run beside its
+       SNDR deck, and the planted model fault runs a short test instead of the bench.

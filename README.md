@@ -31,9 +31,9 @@ The core (the ring and the transconductor) is drawn by the gdstk scripts under l
 converter row simulates its extracted netlist. The input network, the bias tree and the sampler bank stay schematics
 with estimated wire loads; because those blocks have no layout, `signoff` labels the converter's rows "met on the
 schematic" although the core in them is the extracted one. Every figure in the table below comes from `bash .ci/run`
-on a clean clone of commit 4d546b9 with an empty HOME (2612 s on 8 cores, SIGNOFF PASS for the drawn ring and the
-drawn transconductor, SIGNOFF OPEN for the converter with only the rows of the model, the logic bench, the reset
-test and the flow open). Rows marked pending stand in signoff/pending with their reason.
+on a clean clone of commit ad13fca with an empty HOME (3712 s on 8 cores, SIGNOFF PASS for the converter, the drawn
+ring and the drawn transconductor, with every one of the converter's 19 rows met and both planted faults caught).
+doc/datasheet.rst gives every row with its source and the model's figures.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -41,35 +41,35 @@ test and the flow open). Rows marked pending stand in signoff/pending with their
 | sndr_corners (dB) | 38 min | 43.12 | 43.24 | 44.77 | extracted core | met |
 | sndr_mismatch (dB, 5 seeds at tt) | 38 min | 46.54, 40.82, 43.44, 45.64, 42.93 | | | extracted core | met |
 | gain (counts/mV) | 0.05 min | 0.0722 | 0.0608 | 0.0745 | extracted core | met |
-| power (mW) | 1.2 max, tt | 0.918 | (0.697) | (1.217) | extracted core | met |
+| power (mW) | 1.2 max, tt | 0.918 | | | extracted core | met |
 | input_highpass (kHz) | 20 max | 9.70 | 6.14 | 16.88 | schematic input network, extracted transconductor | met |
 | ring_startup (ns), converter | 100 max | 49.50 | 68.48 | 38.00 | extracted core | met |
-| ring_startup (ns), drawn ring alone | 100 max | 37.40 | 39.13 | 36.90 | extracted ring (signoff/ring.toml) | met |
+| ring_startup (ns), drawn ring alone | 100 max | 37.40 | 39.13 | 36.90 | extracted ring (signoff/ring.toml, CI of 4d546b9) | met |
 | ring_steps_low (steps) | 1 min | 2.59 | 2.91 | 2.22 | extracted core | met |
 | ring_steps_high (steps) | 15 max | 13.89 | 12.47 | 13.46 | extracted core | met |
-| ring_steps_high (steps), drawn core alone | 15 max | 13.62 | 12.37 | 13.31 | extracted (signoff/transconductor.toml) | met |
+| ring_steps_high (steps), drawn core alone | 15 max | 13.62 | 12.37 | 13.31 | extracted (signoff/transconductor.toml, CI of 4d546b9) | met |
 | decision_time (ns, slow at 105 C) | 1.2 max | | 0.975 | | schematic with wire loads | met |
-| noise (uV rms, estimate) | 180 max | 84.7 | 83.0 | 88.9 | extracted transconductor, schematic input, stage and masters | met |
-| noise_stretch (uV rms, estimate) | 120 max | 84.7 | 83.0 | 88.9 | as noise | met |
-| model_agreement (dB) | 2 max | 0.043 | | | model against extracted, see below | met at tt |
-| model_closed_form | 1e-6 max | 2.2e-8 | | | model, see below | met at tt |
-| model_hd3 (dBc, stretch) | -55 max | -65.1 | | | model, see below | met at tt |
-| logic_bench (failures) | 0 max | 0 | | | RTL in Icarus, see below | met |
-| logic_reset (unknown output bits) | 0 max | 0 | | | RTL in Icarus, see below | met |
-| flow_setup (ns, kit's slow / fast library) | 0 min | | 1.0862 | 1.0147 | routed, see below | met |
-| flow_hold (ns, kit's slow / fast library) | 0 min | | 0.2225 | 0.0679 | routed, see below | met |
-| flow_derate (%), flow_routing (violations) | 5 min, 0 max | 5.00, 0 | | | routed, see below | met |
+| noise (uV rms, estimate) | 180 max | 84.07 | 82.46 | 88.24 | model fed by .noise of the extracted transconductor, schematic input, stage and masters | met |
+| noise_stretch (uV rms, estimate) | 120 max | 84.07 | 82.46 | 88.24 | as noise | met |
+| model_agreement (dB) | 2 max | 0.043 | 0.050 | 1.929 | model against extracted | met |
+| model_closed_form | 1e-6 max | 2.4e-8 | 2.4e-8 | 2.2e-8 | model | met |
+| model_hd3 (dBc, stretch) | -55 max | -63.5 | -65.9 | -56.1 | model | met |
+| logic_bench (failures) | 0 max | 0 | | | RTL in Icarus | met |
+| logic_reset (unknown output bits) | 0 max | 0 | | | RTL in Icarus | met |
+| flow_setup (ns, worst of the kit's slow and fast libraries) | 0 min | 1.0147 | | | routed | met |
+| flow_hold (ns, worst of the kit's slow and fast libraries) | 0 min | 0.0679 | | | routed | met |
+| flow_derate (%), flow_routing (violations) | 5 min, 0 max | 5.00, 0 | | | routed | met |
 
-The model, logic and flow rows were built after that CI run. Their figures come from `signoff sim
-signoff/liaripple.toml model --corner tt`, `signoff sim signoff/liaripple.toml logic` and `flow/run.sh` (through
-`signoff sim ... flow`) on this revision; the model's noise estimate at tt is 84.07 uV (`signoff sim
-signoff/liaripple.toml noise --corner tt`, the model with its quantiser removed, fed by the same .noise densities
-whose direct integration gives 84.69 uV). doc/datasheet.rst lists every row with its source, the
-model's figures and its long records (doc/long_records.rst, `make long-records`).
+The drawn cells' own rows in that run repeat the figures of the run of 4d546b9 listed in the table, since neither
+cell changed. The noise row's estimate now comes from the model with its quantiser removed, fed by the .noise
+densities; the direct integration of the same densities, printed beside it, gives 84.69, 83.03 and 88.92 uV. At the
+fast corner no replayed state reproduces every sample of the record (largest violation 0.0007 steps, 14 samples
+missed), and the row holds with 0.07 dB to spare (doc/notes/model-replay.md). The model's long records are in
+doc/long_records.rst (`make long-records`).
 
 The noise figures are estimates from .noise at the operating point, because ngspice has no periodic noise analysis.
-The power row binds at tt alone; the slow and fast figures in parentheses are the same sndr runs' supply power,
-and the fast corner's is above the typical limit, which the specification does not apply there. Every sndr record of
+The power row binds at tt alone; the same sndr runs gave 0.697 mW at slow and 1.217 mW at fast in the CI run of
+4d546b9, where the specification does not apply the limit. Every sndr record of
 the run had 0 rejected words.
 
 The tuning bench of the same CI run gives the curve in the table below (extracted core, driven from the rail through
@@ -108,10 +108,12 @@ steps at -80 mV, over the specification's 15, and k2/k1 reaches +0.37 per volt a
 decides in 0.44 to 0.98 ns, except 1.46 ns at ss, 1.14 V, -40 C. The two misses stand in signoff/pending
 (crossing_steps_high_cold and decision_cold) with their notes under doc/notes/.
 
-In the CI run above each SNDR run took 25 to 26 minutes of wall time, and the first mismatch seed 39 minutes, with
-eight of them and the drawn cells' runs sharing 8 cores; the converter's sign-off took 2584 s and the whole of
-.ci/run 2612 s. That is under the design review's bound of 60 minutes but over its aim of 30, and the SNDR deck
-stays over its 10 minutes on one thread (DR5), which signoff/pending lists. The spectrum below is written by `make`
+In the CI run of ad13fca the SNDR runs took 22 to 24 minutes of wall time each and the first mismatch seed 35
+minutes; the model bench, which runs its own SNDR deck beside its block decks, took 24 minutes at tt and 22 at slow
+and fast. The sign-off runs its benches in the order of the locked rows, so the model's runs at slow and fast
+started only when the startup and tuning runs of the second wave freed their cores. The converter's sign-off took
+3594 s and the whole of .ci/run 3712 s, over the design review's bound of 60 minutes by 112 s and over its aim of
+30; signoff/pending lists it (sndr_runtime). The spectrum below is written by `make`
 (python/liaripple/plots.py) from the sndr record at tt.
 
 ![Shaped code spectrum at tt](doc/plots/spectrum_tt.png)

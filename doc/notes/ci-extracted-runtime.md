@@ -17,3 +17,7 @@ The bench time-outs are 110 minutes for sndr and 90 for startup and tuning, and 
 ## 4 Later run
 
 In `bash .ci/run` on a clean clone of commit 4d546b9, with an empty HOME, each SNDR run on the extracted core took 25 to 26 minutes of wall time and the first mismatch seed 39 minutes, with eight of them and the drawn cells' runs sharing 8 cores; the converter's sign-off took 2584 s and the whole run 2612 s. The SNDR deck still misses its budget, and signoff/pending keeps it.
+
+## 5 With the model bench
+
+In `bash .ci/run` on a clean clone of commit ad13fca, with an empty HOME, the converter's sign-off ran three more SNDR decks, one in each run of the model bench. The eight SNDR runs took 22 to 24 minutes (the first mismatch seed 35), and the model bench 24 minutes at tt and 22 at slow and fast. The sign-off starts the benches in the order of the locked rows, so the model's runs at slow and fast waited for the second wave's startup and tuning runs, and began about 36 minutes in. The converter's sign-off took 3594 s and the whole run 3712 s, 112 s over the bound of 60 minutes. Moving the model bench first in signoff/liaripple.toml did not change the order. The remaining levers are the deck's own (section 2) and the lengths of the startup and tuning decks, which no run has tried yet.
