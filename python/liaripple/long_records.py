@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import json
-import math
 import os
 import pathlib
 import sys
@@ -86,7 +85,7 @@ def droop(image, parameters, level_mv, tone_gain, folder):
 def run_corner(folder, header, netlist):
     options = model_bench.spice_options()
     model_bench.run_decks(("tuning", "ring_mismatch", "noise", "decision"), folder, header, netlist, options)
-    parameters, _, deviations, tone_gain = model_bench.block_parameters(folder, header, netlist, options)
+    parameters, _, deviations, tone_gain = model_bench.block_parameters(folder)
     parameters.update({f"mismatch_steps_{k}": deviations[k] for k in range(model.STEPS)})
     image = model.compile_model(folder / "model")
     clocks = SETTLE_CLOCKS + LENGTH + 10
@@ -210,7 +209,21 @@ def table(header, rows):
     return out
 
 
+def finish(plt, figure, axis, path, title, xlabel, ylabel, legend=True):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    if legend:
+        axis.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def plots(results, folder):
+    """SNDR against amplitude, the spectrum at tt, and the tuning curve of
+    each corner's block fit."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -222,14 +235,8 @@ def plots(results, folder):
         points = [(x, y) for x, y in points if y is not None]
         axis.plot([x for x, _ in points], [y for _, y in points], marker="o", label=corner)
     axis.axvline(80, color="grey", linestyle=":")
-    axis.set_xlabel("rail tone (mVpp)")
-    axis.set_ylabel("SNDR 0-5 MHz (dB)")
-    axis.set_title("Model, 4096 clocks")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(folder / "model_sndr_amplitude.png")
-    plt.close(figure)
+    finish(plt, figure, axis, folder / "model_sndr_amplitude.png", "Model, 4096 clocks",
+           "rail tone (mVpp)", "SNDR 0-5 MHz (dB)")
 
     spectrum = np.array(results["tt"]["spectrum_db"])
     spectrum -= spectrum[TONE_BIN]
@@ -237,38 +244,21 @@ def plots(results, folder):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     axis.semilogx(frequency[1:], spectrum[1:], linewidth=0.6)
     axis.axvline(BAND_HZ / 1e6, color="grey", linestyle=":")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("dBc")
-    axis.set_title("Model at tt, 60 mVpp, 4096 clocks")
-    axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(folder / "model_spectrum_tt.png")
-    plt.close(figure)
+    finish(plt, figure, axis, folder / "model_spectrum_tt.png", "Model at tt, 60 mVpp, 4096 clocks",
+           "frequency (MHz)", "dBc", legend=False)
 
-
-def tuning_plot(results, folder):
-    """Advance per clock against the gate from each corner's block fit."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
+    rail_mv = np.linspace(-80, 80, 161)
     for corner in CORNERS:
         p = results[corner]["parameters"]
-        gate_mv = np.linspace(-80, 80, 161) * results[corner]["tone_gain"]
-        v = gate_mv * 1e-3
+        v = rail_mv * 1e-3 * results[corner]["tone_gain"]
         f = p["f0_hz"] + p["k1_hz_per_v"] * v + p["k2_hz_per_v2"] * v ** 2 + p["k3_hz_per_v3"] * v ** 3
-        axis.plot(np.linspace(-80, 80, 161), model.STEPS * f * model.T_CLK, label=corner)
+        axis.plot(rail_mv, model.STEPS * f * model.T_CLK, label=corner)
     for limit in (1, 15):
         axis.axhline(limit, color="grey", linestyle=":")
     axis.axvspan(-TONE_RAIL_V * 1e3, TONE_RAIL_V * 1e3, color="grey", alpha=0.1)
-    axis.set_xlabel("rail offset (mV)")
-    axis.set_ylabel("advance (steps a clock)")
-    axis.set_title("Tuning curve of the model's block fit")
-    axis.grid(True, alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(pathlib.Path(folder) / "model_tuning.png")
-    plt.close(figure)
+    finish(plt, figure, axis, folder / "model_tuning.png", "Tuning curve of the model's block fit",
+           "rail offset (mV)", "advance (steps a clock)")
 
 
 def write_report(argv):
@@ -283,7 +273,6 @@ def write_report(argv):
         return 1
     pathlib.Path(target).write_text(report(results, "make long-records"))
     plots(results, plot_folder)
-    tuning_plot(results, plot_folder)
     return 0
 
 

@@ -33,9 +33,7 @@ TONE_RAIL_V   = 0.030
 MISMATCH_SEED = 7
 MISMATCH_WINDOW_S = 60e-9
 SPREAD_STARTS = 32
-RECORD_CLOCKS = 256
 CLOSED_FORM_LENGTH = 256
-CENTRE_BIN    = 112
 
 # The sampler's decision at 1 mV overdrive is met well inside half a clock
 # (decision bench), so the model's metastability window is the time in which
@@ -248,12 +246,9 @@ def mismatch_deviations(path):
 
 def noise_densities(folder, k1):
     """White densities with the band power of the .noise runs, the ring's as
-    frequency noise through k1, and the rail's gain at the tone."""
-    input_network, transconductor, ring, transfer = noise.read_parts(folder)
-    gate, ring_gate, _ = noise.white_densities(input_network, transconductor, ring, transfer)
-    f, rail_gain = transfer[0], transfer[1]
-    tone_gain = float(np.interp(math.log(TONE_HZ), np.log(f), rail_gain))
-    return {"input_noise_v2_per_hz": gate, "fm_noise_hz2_per_hz": k1 ** 2 * ring_gate}, tone_gain
+    frequency noise through k1."""
+    gate, ring_gate, _ = noise.white_densities(*noise.read_parts(folder))
+    return {"input_noise_v2_per_hz": gate, "fm_noise_hz2_per_hz": k1 ** 2 * ring_gate}
 
 
 def decision_seconds(folder):
@@ -355,12 +350,12 @@ def hd3_dbc(image, parameters, folder):
 # Bench
 # ------------------------------------------------------------------------------
 
-def block_parameters(folder, header, netlist, options):
+def block_parameters(folder):
     """Model parameters of one corner from the block decks, which must have
     run in folder."""
     blocks, corner_deviations = tuning_parameters(folder / "tuning" / "model_tuning.txt")
     deviations = mismatch_deviations(folder / "ring_mismatch" / "ring_mismatch.txt")
-    densities, _ = noise_densities(folder / "noise", blocks["k1_hz_per_v"])
+    densities = noise_densities(folder / "noise", blocks["k1_hz_per_v"])
     decision_s = decision_seconds(folder / "decision")
     parameters = {name: blocks[name] for name in
                   ("f0_hz", "k1_hz_per_v", "k2_hz_per_v2", "k3_hz_per_v3", "lag_hz_s_per_v2",
@@ -398,8 +393,7 @@ def main(environ=os.environ):
         try:
             run_decks(("tuning", "ring_mismatch", "noise", "decision"), folder, header, netlist, options)
             image = model.compile_model(folder / "model")
-            parameters, corner_deviations, deviations, tone_gain = block_parameters(
-                folder, header, netlist, options)
+            parameters, corner_deviations, deviations, tone_gain = block_parameters(folder)
         except BaseException:
             converter.kill()
             raise

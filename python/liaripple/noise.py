@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 
+from liaripple import model
 from liaripple.records import RecordError, read_wrdata, run_folder
 from liaripple.runlog import check_run
 
@@ -167,7 +168,6 @@ def white_densities(input_network, transconductor, ring, transfer):
 def in_band_rms(phase_steps, k1, rail_gain):
     """Rail-referred rms over the band of the first difference of an
     unquantised phase record in steps."""
-    from liaripple import model
     difference = np.diff(np.asarray(phase_steps, dtype=float))
     difference = difference - difference.mean()
     length = len(difference)
@@ -184,7 +184,6 @@ def in_band_rms(phase_steps, k1, rail_gain):
 
 def model_estimate(folder, gate_v2, ring_gate_v2, rail_gain, clocks=MODEL_CLOCKS):
     """Rail-referred noise of the model with its quantiser removed."""
-    from liaripple import model
     parameters = {"f0_hz": MODEL_CENTRE_HZ, "k1_hz_per_v": MODEL_K1_HZ_PER_V, "tones": 0,
                   "noise": 1, "seed": MODEL_SEED, "input_noise_v2_per_hz": gate_v2,
                   "fm_noise_hz2_per_hz": MODEL_K1_HZ_PER_V ** 2 * ring_gate_v2}
@@ -194,7 +193,6 @@ def model_estimate(folder, gate_v2, ring_gate_v2, rail_gain, clocks=MODEL_CLOCKS
 
 
 def main(environ=os.environ):
-    from liaripple import model
     try:
         folder = run_folder(environ)
         check_run(folder, solved=r"^ring_node_v\s*=")

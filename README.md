@@ -44,10 +44,10 @@ doc/datasheet.rst gives every row with its source and the model's figures.
 | power (mW) | 1.2 max, tt | 0.918 | | | extracted core | met |
 | input_highpass (kHz) | 20 max | 9.70 | 6.14 | 16.88 | schematic input network, extracted transconductor | met |
 | ring_startup (ns), converter | 100 max | 49.50 | 68.48 | 38.00 | extracted core | met |
-| ring_startup (ns), drawn ring alone | 100 max | 37.40 | 39.13 | 36.90 | extracted ring (signoff/ring.toml, CI of 4d546b9) | met |
+| ring_startup (ns), drawn ring alone | 100 max | 37.40 | 39.13 | 36.90 | extracted ring (signoff/ring.toml) | met |
 | ring_steps_low (steps) | 1 min | 2.59 | 2.91 | 2.22 | extracted core | met |
 | ring_steps_high (steps) | 15 max | 13.89 | 12.47 | 13.46 | extracted core | met |
-| ring_steps_high (steps), drawn core alone | 15 max | 13.62 | 12.37 | 13.31 | extracted (signoff/transconductor.toml, CI of 4d546b9) | met |
+| ring_steps_high (steps), drawn core alone | 15 max | 13.62 | 12.37 | 13.31 | extracted (signoff/transconductor.toml) | met |
 | decision_time (ns, slow at 105 C) | 1.2 max | | 0.975 | | schematic with wire loads | met |
 | noise (uV rms, estimate) | 180 max | 84.07 | 82.46 | 88.24 | model fed by .noise of the extracted transconductor, schematic input, stage and masters | met |
 | noise_stretch (uV rms, estimate) | 120 max | 84.07 | 82.46 | 88.24 | as noise | met |
@@ -60,8 +60,8 @@ doc/datasheet.rst gives every row with its source and the model's figures.
 | flow_hold (ns, worst of the kit's slow and fast libraries) | 0 min | 0.0679 | | | routed | met |
 | flow_derate (%), flow_routing (violations) | 5 min, 0 max | 5.00, 0 | | | routed | met |
 
-The drawn cells' own rows in that run repeat the figures of the run of 4d546b9 listed in the table, since neither
-cell changed. The noise row's estimate now comes from the model with its quantiser removed, fed by the .noise
+The drawn cells' own rows (signoff/ring.toml and signoff/transconductor.toml) gave the same figures in that run as
+in the run of 4d546b9, since neither cell changed. The noise row's estimate now comes from the model with its quantiser removed, fed by the .noise
 densities; the direct integration of the same densities, printed beside it, gives 84.69, 83.03 and 88.92 uV. At the
 fast corner no replayed state reproduces every sample of the record (largest violation 0.0007 steps, 14 samples
 missed), and the row holds with 0.07 dB to spare (doc/notes/model-replay.md). The model's long records are in
