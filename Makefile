@@ -13,6 +13,10 @@ RING    := build/gds/ring.gds
 GM      := build/gds/transconductor.gds
 SNDR_TT := build/signoff/liaripple.sim.sndr/spec/sndr/tt
 RECORD  := $(SNDR_TT)/phase.txt
+SPECTRUM       := build/plots/spectrum_tt.png
+SPECTRUM_TITLE := sndr bench at tt, extracted core
+SNDR_PYTHON    := $(addprefix python/liaripple/,sndr_bench.py sndr.py model_bench.py model.py \
+                    tuning.py noise.py decision.py records.py runlog.py)
 IMPORTS := import numpy, scipy, matplotlib, pytest
 
 # The layout scripts need the klayout module of the EDA image's Python
@@ -27,7 +31,7 @@ CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
 CROSSING_JOBS    ?= 4
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/status))
 
-.PHONY: all deps cosim layout layout-deps layout-plot convert plots tables pytest signoff test overload crossings long-records flow flow-plot clean
+.PHONY: all deps cosim layout layout-deps layout-plot convert plots doc-plots tables pytest signoff test overload crossings long-records flow flow-plot differential clean
 .DELETE_ON_ERROR:
 
 all: convert plots
@@ -75,11 +79,18 @@ layout-plot: layout
 
 convert: $(RECORD)
 
-$(RECORD): $(COSIM) $(CONFIG) benches/sndr.sp $(wildcard cells/*.spice) python/liaripple/sndr.py | deps
+# The sndr bench at tt runs the block decks and the model beside the SNDR deck
+$(RECORD): $(COSIM) $(CONFIG) benches/sndr.sp benches/noise.sp benches/decision.sp \
+           $(wildcard benches/model/*.sp) $(wildcard cells/*.spice) $(wildcard layout/*.py) \
+           $(wildcard model/*.sv) $(SNDR_PYTHON) | deps layout
 	$(SIGNOFF) sim $(CONFIG) sndr --corner tt --samples 0
 
 plots: $(RECORD) | deps
-	$(PYTHON) -m liaripple.plots spectrum $(RECORD) doc/plots/spectrum_tt.png
+	$(PYTHON) -m liaripple.plots spectrum $(RECORD) $(SPECTRUM) --title "$(SPECTRUM_TITLE)"
+
+# The committed plot is renewed only on request, so that make leaves the tree clean
+doc-plots: plots
+	cp $(SPECTRUM) doc/plots/spectrum_tt.png
 
 tables: deps
 	$(PYTHON) -m liaripple.tables
@@ -159,3 +170,26 @@ flow-plot: flow
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Revision with two rings, outside CI
+# ------------------------------------------------------------------------------
+
+# Every bench of the revision at every corner and seed, eight runs at once.
+# The report is written even when a run fails, and make then fails after it.
+DIFF_CONFIG := benches/differential.toml
+DIFF_COSIM  := build/cosim/liaripple_diff_cosim.vvp
+DIFF_BENCHES := sndr sndr_small sndr_levers tuning startup input noise decision
+DIFF_JOBS   ?= 8
+
+$(DIFF_COSIM): rtl/liaripple_logic.sv rtl/liaripple_diff_logic.sv benches/cosim/liaripple_diff_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+differential: deps $(DIFF_COSIM)
+	@mkdir -p build
+	$(SIGNOFF) sim $(DIFF_CONFIG) $(DIFF_BENCHES) -j $(DIFF_JOBS) --out build/differential \
+	  > build/differential.log 2>&1; status=$$?; \
+	  cat build/differential.log; \
+	  $(PYTHON) -m liaripple.diff_report build/differential/spec doc/differential.rst \
+	    "make differential" && exit $$status

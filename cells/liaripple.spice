@@ -34,8 +34,9 @@ xbank   p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15  clk
 * Wire loads
 * ------------------------------------------------------------------------------
 
-* Estimated until the core is drawn. The ring's phases carry their own loads
-* inside the ring, and the sampler bank loads its clock and outputs.
+* The wires between blocks, which no cell's extraction holds, so their loads
+* are estimated. The ring's phases carry their own loads inside the ring, and
+* the sampler bank loads its clock and outputs.
 xwvg    vg      vssa  cparasitic  c=5f
 xwvb    vb      vssa  cparasitic  c=5f
 xwsum   isum    vssa  cparasitic  c=10f

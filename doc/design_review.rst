@@ -175,3 +175,76 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
        .ci/run on a clean clone of commit 4d546b9, and 3712 s for commit ad13fca with the model bench's three SNDR
        decks, over the bound by 112 s (signoff/pending, sndr_runtime). The model bench's block decks run beside its
        SNDR deck, and the planted model fault runs a short test instead of the bench.
+
+2 Review of the revision
+========================
+
+The signed-off single-ended converter was reviewed against the specification (CI run of commit ad13fca and a supply
+split of its SNDR deck at tt), which gave DR19 and DR20. The revision of architecture section 9, a second matched
+ring for differential rail-to-ground sensing, was then reviewed by reading and by computation on ideal quantisers,
+which gave DR21 to DR24. No requirement was eased. The table below gives each fault in the same form as section 1.
+Stage 4 of the delivery runs the revision beside the product outside CI (``make differential``, recorded in
+doc/differential.rst), and stage 6 moves its rows into CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - The single-ended converter meets sndr_typical by 0.12 dB (43.12 dB on the extracted core), while the model
+       of the same design spreads from 43.6 to 47.4 dB over start phases. The shaped quantisation noise, capped by
+       the range near -48.6 dBc, and HD2 of the control chain (-46 to -47 dBc) are of the same size, so any change
+       that moves the start phase can fail the row.
+     - high
+     - The revision: a differential pair drives a second, matched ring with the opposite signal current, and the
+       code is the difference of the two rings' codes, so every even-order term cancels to the match of the halves
+       and the signal doubles.
+     - stage 4: ``make differential``, every row's bench on the revision at tt, slow, fast and five mismatch seeds
+       (doc/differential.rst). Stage 6: the same rows in CI.
+   * - DR20
+     - The model bench ran its own copy of the SNDR deck at every corner beside the sndr bench's runs, and the
+       sign-off starts benches in the order of the locked rows, so the model's decks waited for the second wave and
+       the whole CI took 3712 s.
+     - medium
+     - The sndr bench makes the model's comparison from its own record, with the block decks beside the SNDR deck,
+       and model_agreement's figure is sndr.sndr_error_db. The model bench keeps its block decks and the model.
+     - the sndr bench in signoff/liaripple.toml (row model_agreement) and the whole CI time recorded in the README.
+   * - DR21
+     - A ring at half of today's current fed today's signal current would double m = g/c, sit on its floor at
+       +80 mV and ask for 16 to 17 steps at -80 mV.
+     - high
+     - Each ring's signal current is m times its own starving current per mV. The design point is g = 0.06
+       counts/mV per ring at a centre of 6.4 steps (m = 0.0094 per mV).
+     - the revision's tuning bench, which prints c, g and m for each ring and the advance over plus and minus
+       80 mV differential and common mode at every corner (rows ring_steps_low and ring_steps_high of
+       benches/differential.toml).
+   * - DR22
+     - Today's transconductor (374 uA) or today's rings (2 x 181 uA) beside the other blocks overrun 1.2 mW.
+     - high
+     - The pair and its replica fit in 200 uA, each ring is resized to about half of today's current, and the
+       budgets add up to 1.01 mW at typical.
+     - the revision's sndr bench (row power), which prints each block's current at every corner from one supply
+       meter per block.
+   * - DR23
+     - A 256-clock record cannot show HD2 at -60 dBc, because its own quantisation puts about -53 dBc into bin 6,
+       and HD3 of the test tone falls in bin 9, outside the band.
+     - medium
+     - HD2 is held through the code's tuning curve, |k2/k1| at most 0.067 per volt, and its dynamic part is read
+       from the two rings' unquantised phases in the SNDR record. Bins 6 and 9 of the code are printed only.
+     - the revision's tuning bench (code_k2_over_k1) and sndr bench (phase_hd2_dbc, from interpolated crossing
+       times of one phase of each ring), at every corner; tests/test_differential.py checks the phase HD2 on
+       closed-form rings.
+   * - DR24
+     - Two independent rings carry twice one ring's spurs (-53.8 dBc), and the spread over start states does not
+       narrow with two rings, so the draft's budget at G = 0.11 counts/mV left 45.7 dB at typical and 43.7 dB at
+       slow on the lowest tenth.
+     - medium
+     - The design gain is 0.12 counts/mV, and the slow corner's margin at +80 mV falls to about 0.6 step, which the
+       tuning bench must confirm.
+     - the revision's sndr bench at every corner and seed against the targets of 46 dB at tt and 44 dB elsewhere,
+       and the tuning bench's margin_low_steps (doc/differential.rst).

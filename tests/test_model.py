@@ -193,7 +193,7 @@ def test_mismatch_header():
 def test_block_gain_known_answer(tmp_path):
     # The tuning curve and the model's own gain from a record of a known
     # curve, held to the closed form. A slip in the fit that halves the gain
-    # moves model.sndr_error_db by 6 dB.
+    # moves sndr.sndr_error_db by 6 dB.
     path = tmp_path / "model_tuning.txt"
     tuning_record.record(path)
     blocks, deviations = model_bench.tuning_parameters(path)

@@ -5,7 +5,7 @@
 import pytest
 
 from liaripple.records import RecordError
-from liaripple.runlog import check_log, check_run
+from liaripple.runlog import check_log, check_run, printed_figures
 
 GOOD = """Note: Starting dynamic gmin stepping
 Note: Dynamic gmin stepping completed
@@ -47,3 +47,20 @@ def test_operating_point_marker_of_a_bench_without_transient():
         check_log("supply_v = 1.2\n", solved=r"^ring_node_v\s*=")
     with pytest.raises(RecordError):
         check_log("Warning: source stepping failed\nring_node_v = 0.61\n", solved=r"^ring_node_v\s*=")
+
+
+def test_printed_figures_known_answer():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "vdd_current         =  -7.645e-04 from=  2.000000e-07 to=  1.480000e-06\n"
+            "power_mw = 0.918\n"
+            "v(vg) = 3.0040103843e-01\n"
+            "rail_tone_mv = 3o\n"
+            "power_mw = 0.917\n")
+    assert printed_figures(text) == {"vdd_current": "-7.645e-04", "power_mw": "0.917"}
+    assert printed_figures("") == {}
+
+
+def test_error_line_fails():
+    with pytest.raises(RecordError, match="Error"):
+        check_log(GOOD + "Error: measure  vdd_current  (AVG) : out of interval\n")
+    check_log(GOOD + "no error here\n")

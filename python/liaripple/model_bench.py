@@ -20,12 +20,12 @@ ROOT = model.ROOT
 CONFIG = ROOT / "signoff" / "liaripple.toml"
 
 DECKS = {
-    "sndr": ROOT / "benches" / "sndr.sp",
     "tuning": ROOT / "benches" / "model" / "tuning.sp",
     "ring_mismatch": ROOT / "benches" / "model" / "ring_mismatch.sp",
     "noise": ROOT / "benches" / "noise.sp",
     "decision": ROOT / "benches" / "decision.sp",
 }
+BLOCK_DECKS = tuple(DECKS)
 
 STEPS         = model.STEPS
 TONE_HZ       = 3 * model.CLOCK_HZ / 256
@@ -347,7 +347,7 @@ def hd3_dbc(image, parameters, folder):
 
 
 # ------------------------------------------------------------------------------
-# Bench
+# Parameters of a corner
 # ------------------------------------------------------------------------------
 
 def block_parameters(folder):
@@ -376,52 +376,90 @@ def block_parameters(folder):
     return parameters, corner_deviations, deviations, tone_gain
 
 
+def corner_model(folder, header, netlist, options):
+    """Runs the block decks one after another and returns the compiled model
+    with the corner's parameters."""
+    run_decks(BLOCK_DECKS, folder, header, netlist, options)
+    image = model.compile_model(folder / "model")
+    parameters, corner_deviations, deviations, _ = block_parameters(folder)
+    model.write_parameters(folder / "model_parameters.txt", parameters)
+    return image, parameters, corner_deviations, deviations
+
+
+# ------------------------------------------------------------------------------
+# Agreement with a transistor record
+# ------------------------------------------------------------------------------
+
+def sndr_error_db(replay_db, transistor_db, model_gain, recorded_gain):
+    """Model agreement and the gain term in it. The replay copies the
+    recorded gain, so the block-derived gain is held to it here (DR11)."""
+    for name, value in (("replay SNDR", replay_db), ("transistor SNDR", transistor_db)):
+        if not math.isfinite(value):
+            raise BenchError(f"the {name} of {value} is not a number")
+    for name, value in (("block-derived", model_gain), ("recorded", recorded_gain)):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"the {name} gain of {value} is not a gain")
+    gain_db = 20 * math.log10(model_gain / recorded_gain)
+    return abs(replay_db - transistor_db) + abs(gain_db), gain_db
+
+
+def comparison(image, folder, record_path, parameters, corner_deviations, recorded_gain):
+    """The model's replay of a transistor record, and its agreement with it."""
+    gate_amplitude = parameters["tone_v_1"]
+    replay = agreement(image, folder, record_path, parameters, corner_deviations, gate_amplitude)
+    gain = own_gain(parameters, gate_amplitude, TONE_RAIL_V)
+    error, gain_db = sndr_error_db(replay["replay_sndr_db"], replay["transistor_sndr_db"], gain, recorded_gain)
+    return dict(replay, model_gain_counts_per_mv=gain, gain_error_db=gain_db, sndr_error_db=error)
+
+
+COMPARISON = (
+    ("transistor_sndr_db",        ".4f"),
+    ("replay_sndr_db",            ".4f"),
+    ("replay_margin_steps",       ".4f"),
+    ("replay_mismatched_samples", "d"),
+    ("model_gain_counts_per_mv",  ".6g"),
+    ("gain_error_db",             ".4f"),
+    ("sndr_error_db",             ".4f"),
+)
+
+
+def print_comparison(figures):
+    for name, form in COMPARISON:
+        print(f"{name} = {figures[name]:{form}}")
+    if figures["replay_margin_steps"] < 0:
+        print(f"model: no state reproduces every sample, largest violation "
+              f"{-figures['replay_margin_steps']:.4f} steps", file=sys.stderr)
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run_environment(environ):
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    for name in names:
+        if not environ.get(name):
+            raise BenchError(f"{name} is not set")
+    return tuple(pathlib.Path(environ[name]) for name in names)
+
+
+FAILURES = (RecordError, model.ModelError, sndr.SndrError, OSError, subprocess.SubprocessError)
+
+
 def main(environ=os.environ):
     try:
-        folder = pathlib.Path(environ["SIGNOFF_DIR"])
-        header = pathlib.Path(environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        options = spice_options()
-
-        # The transistor SNDR deck runs beside the block decks
-        write_deck(folder / "sndr", DECKS["sndr"], header, netlist, options)
-        converter = start_deck(folder / "sndr")
-        try:
-            run_decks(("tuning", "ring_mismatch", "noise", "decision"), folder, header, netlist, options)
-            image = model.compile_model(folder / "model")
-            parameters, corner_deviations, deviations, tone_gain = block_parameters(folder)
-        except BaseException:
-            converter.kill()
-            raise
-        model.write_parameters(folder / "model_parameters.txt", parameters)
-        gate_amplitude = parameters["tone_v_1"]
-
+        folder, header, netlist = run_environment(environ)
+        image, parameters, corner_deviations, deviations = corner_model(folder, header, netlist,
+                                                                        spice_options())
         error, errors = closed_form_error(image, parameters, deviations, folder / "model" / "closed_form")
         third = hd3_dbc(image, parameters, folder / "model" / "hd3")
         low, high = start_spread(image, dict(parameters), folder / "model" / "spread")
-        gain = own_gain(parameters, gate_amplitude, TONE_RAIL_V)
-
-        finish_deck(converter, folder / "sndr")
-        recorded = sndr.measure(folder / "sndr" / sndr.RECORD, sndr.read_rail_tone(folder / "sndr"))
-        replay = agreement(image, folder / "model" / "replay", folder / "sndr" / sndr.RECORD,
-                           parameters, corner_deviations, gate_amplitude)
-    except (RecordError, model.ModelError, OSError, subprocess.SubprocessError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        gain = own_gain(parameters, parameters["tone_v_1"], TONE_RAIL_V)
+    except FAILURES as failure:
+        print(f"model: {failure}", file=sys.stderr)
         return 1
 
-    gain_db = 20 * math.log10(gain / recorded["gain_counts_per_mv"])
-    difference = replay["replay_sndr_db"] - replay["transistor_sndr_db"]
-    print(f"transistor_sndr_db = {replay['transistor_sndr_db']:.4f}")
-    print(f"replay_sndr_db = {replay['replay_sndr_db']:.4f}")
-    print(f"replay_margin_steps = {replay['replay_margin_steps']:.4f}")
-    print(f"replay_mismatched_samples = {replay['replay_mismatched_samples']}")
-    print(f"recorded_gain_counts_per_mv = {recorded['gain_counts_per_mv']:.6g}")
     print(f"model_gain_counts_per_mv = {gain:.6g}")
-    print(f"gain_error_db = {gain_db:.4f}")
     print(f"model_sndr_low_db = {low:.4f}")
     print(f"model_sndr_high_db = {high:.4f}")
     print(f"closed_form_tuning_error = {errors[0]:.3e}")
@@ -433,10 +471,6 @@ def main(environ=os.environ):
     print(f"decision_ns = {parameters['decision_s'] * 1e9:.4f}")
     print(f"closed_form_error = {error:.3e}")
     print(f"hd3_dbc = {third:.3f}")
-    print(f"sndr_error_db = {abs(difference) + abs(gain_db):.4f}")
-    if replay["replay_margin_steps"] < 0:
-        print(f"model: no state reproduces every sample, largest violation "
-              f"{-replay['replay_margin_steps']:.4f} steps", file=sys.stderr)
     return 0
 
 

@@ -8,7 +8,9 @@ from liaripple.records import RecordError
 
 # A failed operating point does not stop ngspice: it goes on from a transient
 # start and leaves latches metastable, so every bench that starts from an
-# operating point refuses a log that shows one.
+# operating point refuses a log that shows one. ngspice also goes on after an
+# error in a control line or a measure, which voids a deck run under signoff,
+# so such a line fails the log too.
 FAILURES = (
     r"gmin stepping failed",
     r"source stepping failed",
@@ -17,6 +19,7 @@ FAILURES = (
     r"timestep too small",
     r"singular matrix",
     r"run simulation\(s\) aborted",
+    r"(?m)^\s*error\b",
 )
 
 
@@ -44,3 +47,18 @@ def check_run(folder, solved=TRANSIENT_START):
     if not path.is_file():
         raise RecordError(f"{path} is missing")
     check_log(path.read_text(errors="replace"), solved)
+
+
+# signoff takes a figure from the start of a line, so a measure's trailing
+# from= and to= fields do not hide it
+FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+
+
+def printed_figures(text):
+    """Every figure that a deck printed, by name, the last value of a name kept."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found

@@ -209,6 +209,11 @@ def measure(path, rail_tone_mv):
 PRINTED = ("sndr_db", "gain_counts_per_mv", "hd2_dbc", "mean_steps", "record_start_ns", "rejected_words")
 
 
+def print_figures(figures):
+    for name in PRINTED:
+        print(f"{name} = {figures[name]:.6g}")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     try:
@@ -220,8 +225,7 @@ def main():
     except (SndrError, RecordError) as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1
-    for name in PRINTED:
-        print(f"{name} = {figures[name]:.6g}")
+    print_figures(figures)
     return 0
 
 
