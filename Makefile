@@ -175,21 +175,34 @@ clean:
 # Revision with two rings, outside CI
 # ------------------------------------------------------------------------------
 
-# Every bench of the revision at every corner and seed, eight runs at once.
-# The report is written even when a run fails, and make then fails after it.
-DIFF_CONFIG := benches/differential.toml
-DIFF_COSIM  := build/cosim/liaripple_diff_cosim.vvp
-DIFF_BENCHES := sndr sndr_small sndr_levers tuning startup input noise decision
-DIFF_JOBS   ?= 8
+# Every bench of the revision at every corner and seed, eight runs at once:
+# first the benches of the rows, then the 6 mVpp and speed-lever records.
+# The report is written from both even when a run fails, and make then
+# fails after it.
+DIFF_CONFIG  := benches/differential.toml
+DIFF_COSIM   := build/cosim/liaripple_diff_cosim.vvp
+DIFF_ROWS    := sndr tuning startup input noise decision
+DIFF_RECORDS := sndr_small sndr_levers
+DIFF_JOBS    ?= 8
+
+.PHONY: differential-rows differential-records differential-report
 
 $(DIFF_COSIM): rtl/liaripple_logic.sv rtl/liaripple_diff_logic.sv benches/cosim/liaripple_diff_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-differential: deps $(DIFF_COSIM)
+differential-rows differential-records: differential-%: deps $(DIFF_COSIM)
 	@mkdir -p build
-	$(SIGNOFF) sim $(DIFF_CONFIG) $(DIFF_BENCHES) -j $(DIFF_JOBS) --out build/differential \
-	  > build/differential.log 2>&1; status=$$?; \
-	  cat build/differential.log; \
-	  $(PYTHON) -m liaripple.diff_report build/differential/spec doc/differential.rst \
-	    "make differential" && exit $$status
+	$(SIGNOFF) sim $(DIFF_CONFIG) $(if $(filter rows,$*),$(DIFF_ROWS),$(DIFF_RECORDS)) -j $(DIFF_JOBS) \
+	  --out build/differential/$* > build/differential.$*.log 2>&1; echo $$? > build/differential.$*.status
+	cat build/differential.$*.log
+
+differential-report: deps
+	$(PYTHON) -m liaripple.diff_report doc/differential.rst "make differential" \
+	  build/differential/rows/spec build/differential/records/spec
+	@for part in rows records; do [ "$$(cat build/differential.$$part.status 2>/dev/null)" = 0 ] || exit 1; done
+
+differential:
+	$(MAKE) differential-rows
+	$(MAKE) differential-records
+	$(MAKE) differential-report

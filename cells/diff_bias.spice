@@ -37,8 +37,8 @@ xPT  vtail    vtail  vdda  vdda  sg13_lv_pmos  w=10u   l=4u  ng=5     $ five tai
 * diode the rings started 66 to 84 ns after the ramp at tt, against 33 to
 * 40 ns now.
 xPC  pc       pc     vdda  vdda  sg13_lv_pmos  w=20u   l=2u  ng=20    $ twenty units of 0.5 uA
-xPCA suma     pc     vdda  vdda  sg13_lv_pmos  w=18u   l=2u  ng=18    $ 9.0 uA centre
-xPCB sumb     pc     vdda  vdda  sg13_lv_pmos  w=18u   l=2u  ng=18
+xPCA suma     pc     vdda  vdda  sg13_lv_pmos  w=20u   l=2u  ng=20    $ 10 uA centre, 6.5 steps on the resized ring
+xPCB sumb     pc     vdda  vdda  sg13_lv_pmos  w=20u   l=2u  ng=20
 xPFA ifloora  pc     vdda  vdda  sg13_lv_pmos  w=2.2u  l=2u  ng=2     $ 1.1 uA floor
 xPFB ifloorb  pc     vdda  vdda  sg13_lv_pmos  w=2.2u  l=2u  ng=2
 

@@ -7,11 +7,15 @@
 * ------------------------------------------------------------------------------
 
 .subckt diff_ring_inverter in out vnc vnf vp vdda vssa
-xPS sp   vp   vdda vdda sg13_lv_pmos w=3.2u  l=0.26u ng=1   $ 2x the copy diode
-xPW out  in   sp   vdda sg13_lv_pmos w=4u    l=0.13u ng=2   $ half of the single-ended ring
+xPS sp   vp   vdda vdda sg13_lv_pmos w=3.2u  l=0.26u ng=8   $ 8 of 4 fingers of the copy diode, 5 uA/um
+xPW out  in   sp   vdda sg13_lv_pmos w=4u    l=0.13u ng=2   $ half the single-ended ring's, drive 40x the starving current
 xNW out  in   sn   vssa sg13_lv_nmos w=2u    l=0.13u ng=1   $ half the PMOS for a mid-rail threshold
-xNC sn   vnc  vssa vssa sg13_lv_nmos w=2.4u  l=0.26u ng=1   $ 1.37x the control master
-xNF sn   vnf  vssa vssa sg13_lv_nmos w=1.6u  l=0.26u ng=1   $ 2x the floor master
+xNC sn   vnc  vssa vssa sg13_lv_nmos w=2.4u  l=0.26u ng=8   $ 8 of 6 fingers of the control master
+xNF sn   vnf  vssa vssa sg13_lv_nmos w=1.2u  l=0.26u ng=8   $ 8 of 5 fingers of the floor master, 12% of the centre
+
+* The switching devices are half the single-ended ring's. Their compression
+* is even order and cancels between the two rings, and the smaller gates let
+* the ring reach 80 MHz on about half the current.
 .ends diff_ring_inverter
 
 * ------------------------------------------------------------------------------
@@ -28,10 +32,10 @@ xKN1 ob o  kn vssa sg13_lv_nmos w=0.15u l=0.13u
 xKP2 o  ob kp vdda sg13_lv_pmos w=0.3u  l=0.13u
 xKN2 o  ob kn vssa sg13_lv_nmos w=0.15u l=0.13u
 
-* keeper head and tails, 1/8 of one inverter from both masters
-xKH kp vp  vdda vdda sg13_lv_pmos w=0.4u   l=0.26u
+* keeper head and tails, 1/8 of one inverter from both masters (DR1, DR9)
+xKH kp vp  vdda vdda sg13_lv_pmos w=0.4u  l=0.26u
 xKC kn vnc vssa vssa sg13_lv_nmos w=0.3u  l=0.26u
-xKF kn vnf vssa vssa sg13_lv_nmos w=0.2u  l=0.26u
+xKF kn vnf vssa vssa sg13_lv_nmos w=0.15u l=0.26u
 .ends diff_ring_stage
 
 * ------------------------------------------------------------------------------
@@ -39,13 +43,13 @@ xKF kn vnf vssa vssa sg13_lv_nmos w=0.2u  l=0.26u
 * ------------------------------------------------------------------------------
 
 .subckt diff_ring_bias ictl ifloor vp vdda vssa
-xMC ictl   ictl   vssa vssa sg13_lv_nmos w=1.9u l=0.26u   $ 5.3 uA/um at 10 uA
-xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.8u l=0.26u   $ 1.25 uA/um at one unit
+xMC ictl   ictl   vssa vssa sg13_lv_nmos w=1.8u  l=0.26u ng=6  $ 5.6 uA/um, gm/ID 14 at the 10 uA centre
+xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.75u l=0.26u ng=5  $ 1.3 uA/um, gm/ID 21 at one 1 uA unit
 
 * PMOS copy at half of one inverter's current
-xCC vp vp     vdda vdda sg13_lv_pmos w=1.35u l=0.26u
-xYC vp ictl   vssa vssa sg13_lv_nmos w=1.2u l=0.26u
-xYF vp ifloor vssa vssa sg13_lv_nmos w=0.8u l=0.26u
+xCC vp vp     vdda vdda sg13_lv_pmos w=1.6u  l=0.26u ng=4  $ gm/ID 9, 8 uA at the centre
+xYC vp ictl   vssa vssa sg13_lv_nmos w=1.2u  l=0.26u ng=4  $ half the fingers of xNC
+xYF vp ifloor vssa vssa sg13_lv_nmos w=0.6u  l=0.26u ng=4  $ half the fingers of xNF
 .ends diff_ring_bias
 
 * ------------------------------------------------------------------------------
@@ -70,8 +74,11 @@ xS8 p6  p14 p15 p7  ictl ifloor vp vdda vssa diff_ring_stage
 * start kick, stage 1 held apart while en is low
 xEP enb en   vdda vdda sg13_lv_pmos w=0.3u  l=0.13u
 xEN enb en   vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xKL p0  enb  vssa vssa sg13_lv_nmos w=0.3u  l=0.13u
+xKL p0  enb  vssa vssa sg13_lv_nmos w=0.3u  l=0.13u    $ overrides a starved pull-up of 23 uA at fast
 xKH p8  en   vdda vdda sg13_lv_pmos w=0.6u  l=0.13u
+
+* local decoupling
+xDC vdda vssa cap_cmim w=45u l=45u                 $ 3 pF, 2 fC of ripple charge at 1.3 GHz gives under 1 mV
 
 * phase wiring
 xW0  p0  vssa cparasitic c=2f

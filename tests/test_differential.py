@@ -372,9 +372,11 @@ def test_lever_refused_when_it_moves_or_slows(tmp_path, lever_sndr, lever_second
 
 
 def test_report_names_failed_runs(tmp_path):
-    text = diff_report.report(run_tree(tmp_path), "make differential", "commit 0000000")
+    text = diff_report.report([run_tree(tmp_path), tmp_path / "records" / "spec"], "make differential",
+                              "commit 0000000")
     assert "47.5 (tt)" in text
     assert "tuning: a level" in text
+    assert "not run" in text
 
 
 @pytest.mark.parametrize("damage", ["values", "table", "garbled"])
@@ -387,4 +389,4 @@ def test_report_without_signoff_tables_fails(tmp_path, damage):
     else:
         (spec / "values.csv").write_text("row,where,value\nsndr_typical,tt,lots\n")
     with pytest.raises(RecordError):
-        diff_report.report(spec, "make differential", "commit 0000000")
+        diff_report.report([spec], "make differential", "commit 0000000")
