@@ -18,6 +18,8 @@ SPECTRUM_TITLE := sndr bench at tt, extracted core
 SNDR_PYTHON    := $(addprefix python/liaripple/,sndr_bench.py sndr.py model_bench.py model.py \
                     tuning.py noise.py decision.py records.py runlog.py)
 IMPORTS := import numpy, scipy, matplotlib, pytest
+# The product's cells; the revision's (diff_*, liaripple_diff) are not in its record
+PRODUCT_CELLS  := $(filter-out cells/diff_% cells/liaripple_diff.spice,$(wildcard cells/*.spice))
 
 # The layout scripts need the klayout module of the EDA image's Python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -81,7 +83,7 @@ convert: $(RECORD)
 
 # The sndr bench at tt runs the block decks and the model beside the SNDR deck
 $(RECORD): $(COSIM) $(CONFIG) benches/sndr.sp benches/noise.sp benches/decision.sp \
-           $(wildcard benches/model/*.sp) $(wildcard cells/*.spice) $(wildcard layout/*.py) \
+           $(wildcard benches/model/*.sp) $(PRODUCT_CELLS) $(wildcard layout/*.py) \
            $(wildcard model/*.sv) $(SNDR_PYTHON) | deps layout
 	$(SIGNOFF) sim $(CONFIG) sndr --corner tt --samples 0
 
@@ -175,34 +177,44 @@ clean:
 # Revision with two rings, outside CI
 # ------------------------------------------------------------------------------
 
-# Every bench of the revision at every corner and seed, eight runs at once:
-# first the benches of the rows, then the 6 mVpp and speed-lever records.
-# The report is written from both even when a run fails, and make then
-# fails after it.
+# Every bench of the revision at every corner and seed, eight runs at once.
+# differential-rows and differential-records run the benches of the rows and
+# the 6 mVpp and speed-lever records on their own while working; make
+# differential runs all of them in one sim, so that the long records share
+# the cores' waves. The report is written even when a run fails, and make
+# then fails after it.
 DIFF_CONFIG  := benches/differential.toml
 DIFF_COSIM   := build/cosim/liaripple_diff_cosim.vvp
-DIFF_ROWS    := sndr tuning startup input noise decision
-DIFF_RECORDS := sndr_small sndr_levers
+DIFF_BENCHES_rows    := sndr tuning startup input noise decision
+DIFF_BENCHES_records := sndr_small sndr_levers
+DIFF_BENCHES_all     := sndr sndr_small sndr_levers tuning startup input noise decision
+# reruns of one bench, with the arguments of their sim
+DIFF_BENCHES_seeds   := sndr
+DIFF_ARGS_seeds      := --corner tt
+DIFF_BENCHES_tuning  := tuning
 DIFF_JOBS    ?= 8
+DIFF_PARTS   ?= all
 
-.PHONY: differential-rows differential-records differential-report
+.PHONY: differential-rows differential-records differential-all differential-seeds differential-tuning differential-report
 
 $(DIFF_COSIM): rtl/liaripple_logic.sv rtl/liaripple_diff_logic.sv benches/cosim/liaripple_diff_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-differential-rows differential-records: differential-%: deps $(DIFF_COSIM)
+differential-rows differential-records differential-all differential-seeds differential-tuning: differential-%: deps $(DIFF_COSIM)
 	@mkdir -p build
-	$(SIGNOFF) sim $(DIFF_CONFIG) $(if $(filter rows,$*),$(DIFF_ROWS),$(DIFF_RECORDS)) -j $(DIFF_JOBS) \
+	$(PYTHON) -m liaripple.diff_report --label > build/differential.$*.revision
+	$(SIGNOFF) sim $(DIFF_CONFIG) $(DIFF_BENCHES_$*) $(DIFF_ARGS_$*) -j $(DIFF_JOBS) \
 	  --out build/differential/$* > build/differential.$*.log 2>&1; echo $$? > build/differential.$*.status
 	cat build/differential.$*.log
 
+# from the parts named in DIFF_PARTS (rows records, or all)
 differential-report: deps
 	$(PYTHON) -m liaripple.diff_report doc/differential.rst "make differential" \
-	  build/differential/rows/spec build/differential/records/spec
-	@for part in rows records; do [ "$$(cat build/differential.$$part.status 2>/dev/null)" = 0 ] || exit 1; done
+	  $(foreach part,$(DIFF_PARTS),build/differential/$(part)/spec) \
+	  --revision $(foreach part,$(DIFF_PARTS),build/differential.$(part).revision)
+	@for part in $(DIFF_PARTS); do [ "$$(cat build/differential.$$part.status 2>/dev/null)" = 0 ] || exit 1; done
 
 differential:
-	$(MAKE) differential-rows
-	$(MAKE) differential-records
-	$(MAKE) differential-report
+	$(MAKE) differential-all
+	$(MAKE) differential-report DIFF_PARTS=all

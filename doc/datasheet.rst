@@ -303,11 +303,13 @@ corners (1.08 V at 125 C and 1.32 V at -40 C), which enclose the converter's own
 The model (model/liaripple_model.sv) integrates the ring's phase in closed form through the cubic tuning curve
 f(v) = f0 + k1 v + k2 v^2 + k3 v^3, with lag terms lag d(v^2)/dt and lag3 d(v^3)/dt for the control nodes' delay, and applies the stage
 delay deviations, white frequency noise of the ring, input noise, clock jitter, and the samplers' offsets and
-metastability window. It feeds the same logic RTL. Its parameters come from block runs of the extracted core that
-the model bench makes at each corner: the tuning deck (one period of the test tone at the gate), a mismatch run of
-the ring with a fixed seed, the noise deck and the decision deck.
+metastability window. It feeds the same logic RTL. Its parameters come from block runs of the extracted core at each
+corner: the tuning deck (one period of the test tone at the gate), a mismatch run of the ring with a fixed seed, the
+noise deck and the decision deck. The sndr bench runs these block decks beside its SNDR deck and replays its own
+record in the model with them (row model_agreement); the model bench runs the same block decks and the model alone,
+with no SNDR deck of its own (rows model_closed_form and model_hd3, and the spread over start phases).
 
-The model bench's figures at each corner are given in the table below (CI ad13fca).
+The figures of the sndr bench's replay and of the model bench at each corner are given in the table below (CI ad13fca).
 
 .. list-table::
    :header-rows: 1

@@ -109,11 +109,12 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
      - The model replays the transistor record's gain, so a slip that halves the block-derived gain would leave the
        two SNDR figures in agreement and the row met with the wrong gain only printed.
      - high
-     - model.sndr_error_db adds the magnitude in dB of the block-derived gain against the recorded gain.
-     - model bench (row model_agreement), which prints gain_error_db beside the replay. The planted fault
-       model_fit_gain halves the block-derived gain and is caught by the block-gain test of tests/test_model.py on
-       a closed-form tuning record (the model bench reruns the transistor SNDR deck at every corner, so the fault
-       is aimed at the shorter test).
+     - sndr.sndr_error_db adds the magnitude in dB of the block-derived gain against the recorded gain.
+     - sndr bench (row model_agreement): at each corner it runs the block decks beside its SNDR deck, replays its
+       own record in the model with those parameters, and prints gain_error_db beside the replay. The planted
+       fault model_fit_gain halves the block-derived gain and is caught by the block-gain test of
+       tests/test_model.py on a closed-form tuning record (the sndr bench runs the transistor SNDR deck at every
+       corner, so the fault is aimed at the shorter test).
    * - DR12
      - The main device's and the subtraction mirror's drains sat on ictl, the control master's diode node. At the
        fast corner the mirror lost its headroom, the offset reached 18.6 uA and k2/k1 -2.4 per volt, so the sndr
@@ -173,8 +174,9 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
        is held under 60 minutes.
      - the CI time and the SNDR deck's time recorded in the README at every landing: 2612 s for the whole of
        .ci/run on a clean clone of commit 4d546b9, and 3712 s for commit ad13fca with the model bench's three SNDR
-       decks, over the bound by 112 s (signoff/pending, sndr_runtime). The model bench's block decks run beside its
-       SNDR deck, and the planted model fault runs a short test instead of the bench.
+       decks, over the bound by 112 s (signoff/pending, sndr_runtime). Since then the sndr bench makes the model
+       comparison from its own record, so the model bench runs no SNDR deck; the block decks run beside the SNDR
+       deck, and the planted model fault runs a short test instead of the bench.
 
 2 Review of the revision
 ========================

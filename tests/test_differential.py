@@ -390,3 +390,24 @@ def test_report_without_signoff_tables_fails(tmp_path, damage):
         (spec / "values.csv").write_text("row,where,value\nsndr_typical,tt,lots\n")
     with pytest.raises(RecordError):
         diff_report.report([spec], "make differential", "commit 0000000")
+
+
+def test_report_labels_from_the_start_of_each_part(tmp_path):
+    rows, records = tmp_path / "rows.revision", tmp_path / "records.revision"
+    rows.write_text("commit 1111111\n")
+    records.write_text("commit 2222222 with uncommitted changes\n")
+    assert diff_report.read_labels([rows, rows]) == "commit 1111111"
+    assert diff_report.read_labels([rows, records]) == \
+        "commit 1111111 and commit 2222222 with uncommitted changes"
+
+
+@pytest.mark.parametrize("content", [None, "", "c3c8e98\n"])
+def test_report_without_a_label_fails(tmp_path, content):
+    label = tmp_path / "all.revision"
+    if content is not None:
+        label.write_text(content)
+    with pytest.raises(RecordError):
+        diff_report.read_labels([label])
+    assert diff_report.main([str(tmp_path / "out.rst"), "make differential", str(run_tree(tmp_path)),
+                             "--revision", str(label)]) == 1
+    assert not (tmp_path / "out.rst").exists()

@@ -12,6 +12,11 @@
 
 .options reltol=1e-3
 
+* The operating point goes straight to gmin stepping: in mismatch seed 2 the
+* first Newton pass left one bank's metered supply node singular, although
+* the stepping then solved it.
+.options noopiter
+
 .param fclk  = 200meg
 .param ftone = {3 * fclk / 256}
 .param tone  = 30m

@@ -18,18 +18,21 @@
 * ------------------------------------------------------------------------------
 
 * At plus and minus 80 mV one ring runs near 1.5 steps a clock, so those
-* levels hold three of its periods after settling.
+* levels hold three of its periods after settling. The other differential
+* levels hold three periods of the slower ring at 40 mV (about 19 ns at tt)
+* after settling; at 60 ns, the first cut's 1 and 20 mV levels held only two
+* rising edges of a ring.
 .param t1  = 100n
-.param t2  = {t1 + 60n}
-.param t3  = {t2 + 60n}
-.param t4  = {t3 + 60n}
-.param t5  = {t4 + 60n}
-.param t6  = {t5 + 80n}
-.param t7  = {t6 + 80n}
+.param t2  = {t1 + 120n}
+.param t3  = {t2 + 120n}
+.param t4  = {t3 + 120n}
+.param t5  = {t4 + 120n}
+.param t6  = {t5 + 120n}
+.param t7  = {t6 + 120n}
 .param t8  = {t7 + 240n}
 .param t9  = {t8 + 240n}
 .param t10 = {t9 + 120n}
-* the run ends 120 ns after t10, at 1220 ns
+* the run ends 120 ns after t10, at 1540 ns
 .param edge = 1n
 
 * ------------------------------------------------------------------------------
@@ -87,7 +90,7 @@ xdut   rail  gnd_mon  iref  clk  en
 set wr_singlescale
 set wr_vecnames
 save xdut.pa0 xdut.pb0 vdda xdut.vga xdut.vgb rail_src gnd_src
-tran 20p 1220n
+tran 20p 1540n
 wrdata tuning.txt xdut.pa0 xdut.pb0 vdda xdut.vga xdut.vgb rail_src gnd_src
 .endc
 

@@ -258,19 +258,46 @@ def report(specs, source, revision, config=CONFIG):
     return "\n".join(out)
 
 
+def revision_label():
+    """The commit, and whether the revision's sources differ from it."""
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "rtl", "python"],
+                           cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    return f"commit {revision}" + (" with uncommitted changes" if dirty else "")
+
+
+def read_labels(paths):
+    """The labels that make wrote when each part's sim started."""
+    labels = []
+    for path in map(pathlib.Path, paths):
+        if not path.is_file():
+            raise RecordError(f"{path} is missing")
+        label = path.read_text().strip()
+        if not label.startswith("commit "):
+            raise RecordError(f"{path} holds no commit")
+        if label not in labels:
+            labels.append(label)
+    return " and ".join(labels)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="report of the revision's runs")
-    parser.add_argument("out")
-    parser.add_argument("source", help="the command that made the runs")
-    parser.add_argument("specs", nargs="+", help="the spec folders of the runs")
+    parser.add_argument("--label", action="store_true",
+                        help="print the commit label of the tree and stop, for make to keep with a run")
+    parser.add_argument("--revision", nargs="+", default=[],
+                        help="the label files written when the runs started")
+    parser.add_argument("out", nargs="?")
+    parser.add_argument("source", nargs="?", help="the command that made the runs")
+    parser.add_argument("specs", nargs="*", help="the spec folders of the runs")
     args = parser.parse_args(argv)
     try:
-        revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                  text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "rtl", "python"],
-                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-        label = f"commit {revision}" + (" with uncommitted changes" if dirty else "")
-        text = report(args.specs, args.source, label)
+        if args.label:
+            print(revision_label())
+            return 0
+        if not (args.out and args.source and args.specs and args.revision):
+            raise RecordError("give the output, the source, the spec folders and the label files")
+        text = report(args.specs, args.source, read_labels(args.revision))
     except (RecordError, OSError, subprocess.CalledProcessError, KeyError) as error:
         print(f"diff_report: {error}", file=sys.stderr)
         return 1

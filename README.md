@@ -127,19 +127,23 @@ rising edge of clk after rst_n is released (RTL in Icarus, tests/test_logic.py, 
 ## 2 Use
 
 `make` builds the logic for the transistor runs, draws the core, converts the test tone at the typical corner and
-writes the spectrum plot doc/plots/spectrum_tt.png. `make test` runs the unit tests, then `signoff run` on every
+writes the spectrum plot build/plots/spectrum_tt.png from that record; `make doc-plots` copies it over the committed
+doc/plots/spectrum_tt.png, so that `make` alone leaves the tree as it was. `make test` runs the unit tests, then `signoff run` on every
 configuration in signoff/ (the converter, the drawn ring and the drawn transconductor, side by side), then prints
 signoff/pending. `make layout` draws the ring and the transconductor into build/gds/ with the gdstk scripts under
 layout/ and the kit's PCells, and `make layout-plot` renews the layout pictures. The targets install the Python
 packages they import (numpy, scipy, matplotlib, pytest, and gdstk for the layout's Python) where they are missing.
 CI runs `bash .ci/run`, which calls `make test`.
 
-Three runs stay outside CI, each with its own configuration under benches/. `make overload` holds the ring at zero
+Four runs stay outside CI, each with its own configuration under benches/. `make overload` holds the ring at zero
 control current for 20 us with five mismatch seeds at the slow and fast corners (the keepers' overload case, DR9).
 `make crossings` runs each block's shortest bench at the five crossings of the specification's ranges and writes
 doc/crossings.rst. `make long-records` runs the model over 4096 clocks at each corner (SNDR against amplitude up to
 and past full scale, and a held full-scale droop on either side) and writes doc/long_records.rst and its plots.
-`make flow` runs the logic's OpenROAD flow into build/flow, and `make flow-plot` renews doc/plots/logic_routed.png.
+`make differential` runs every bench of the two-ring revision (benches/differential.toml) at tt, slow, fast and in
+five mismatch seeds at tt, eight runs at once, and writes doc/differential.rst with python/liaripple/diff_report.py,
+failed runs included (section 2). `make flow` runs the logic's OpenROAD flow into build/flow, and `make flow-plot`
+renews doc/plots/logic_routed.png.
 
 The project needs these tools of the machine: ngspice 45 with its d_cosim and Icarus (ivlng) libraries, Icarus
 Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts under FLOW_HOME, KLayout with the klayout module of $PYTHON_EXE, Magic and Netgen (through `signoff`), the IHP SG13G2
