@@ -99,6 +99,8 @@ tables: deps
 	$(PYTHON) -m liaripple.tables --corner ss --temp -40
 	$(PYTHON) -m liaripple.tables --corner ff --temp 105
 	$(PYTHON) -m liaripple.delay_table
+	$(PYTHON) -m liaripple.delay_table --cell diff_ring --wire-ff 0 --ifloor 1.1 \
+	  --ictl 2.5 5 7.5 10 12.5 15 20 --jobs 4 --out doc/sizing/diff_ring_delay.csv
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -192,16 +194,17 @@ DIFF_BENCHES_all     := sndr sndr_small sndr_levers tuning startup input noise d
 DIFF_BENCHES_seeds   := sndr
 DIFF_ARGS_seeds      := --corner tt
 DIFF_BENCHES_tuning  := tuning
+DIFF_BENCHES_levers  := sndr_levers
 DIFF_JOBS    ?= 8
 DIFF_PARTS   ?= all
 
-.PHONY: differential-rows differential-records differential-all differential-seeds differential-tuning differential-report
+.PHONY: differential-rows differential-records differential-all differential-seeds differential-tuning differential-levers differential-report
 
 $(DIFF_COSIM): rtl/liaripple_logic.sv rtl/liaripple_diff_logic.sv benches/cosim/liaripple_diff_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-differential-rows differential-records differential-all differential-seeds differential-tuning: differential-%: deps $(DIFF_COSIM)
+differential-rows differential-records differential-all differential-seeds differential-tuning differential-levers: differential-%: deps $(DIFF_COSIM)
 	@mkdir -p build
 	$(PYTHON) -m liaripple.diff_report --label > build/differential.$*.revision
 	$(SIGNOFF) sim $(DIFF_CONFIG) $(DIFF_BENCHES_$*) $(DIFF_ARGS_$*) -j $(DIFF_JOBS) \
