@@ -411,3 +411,21 @@ def test_report_without_a_label_fails(tmp_path, content):
     assert diff_report.main([str(tmp_path / "out.rst"), "make differential", str(run_tree(tmp_path)),
                              "--revision", str(label)]) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+def test_report_later_part_replaces_a_run_and_keeps_the_failure(tmp_path):
+    first = run_tree(tmp_path / "all")
+    rerun = tmp_path / "tuning" / "spec"
+    folder = rerun / "tuning" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("steps_min = 2.5\n")
+    (rerun / "values.csv").write_text("row,where,value,unit,netlist\nring_steps_low,tt,2.5,steps,schematic\n")
+    (rerun / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                    "|---|---|---|---|---|---|---|---|\n")
+    parts, runs, failures = diff_report.gather([first, rerun])
+    assert list(parts) == ["all", "tuning"]
+    assert runs["tuning"]["tt"] == {"steps_min": 2.5}
+    assert failures == {("all", "tuning", "tt"): "tuning: a level"}
+    text = diff_report.report([first, rerun], "make differential", "commit 0000000")
+    assert "47.5 (tt)" in text and "2.5 (tt)" in text
+    assert "parts: all, tuning" in text

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import pathlib
 import re
 import subprocess
@@ -157,6 +158,7 @@ def main(argv=None):
     parser.add_argument("--ictl", type=float, nargs="+",
                         help="bench control currents in uA, in place of the bias tree")
     parser.add_argument("--ifloor", type=float, default=1.0, help="bench floor current in uA")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
     root = pathlib.Path(args.root).resolve()
     path = args.file or f"cells/{args.cell}.spice"
@@ -166,13 +168,14 @@ def main(argv=None):
     columns = COLUMNS if not args.ictl else (COLUMNS[0], "ictl_set_ua") + COLUMNS[2:]
     try:
         ratios = starving_ratios((root / path).read_text())
+        runs = [(corner, iref_ua) for corner in args.corners for iref_ua in args.ictl or IREF_UA]
+        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+            found = list(pool.map(lambda run: point(root, *run, ratios, **options), runs))
         rows = []
-        for corner in args.corners:
-            for iref_ua in args.ictl or IREF_UA:
-                values = point(root, corner, iref_ua, ratios, **options)
-                rows.append((corner, iref_ua) + values)
-                print(f"{corner} {columns[1][:-3]} {iref_ua} uA: " + ", ".join(
-                    f"{name} {value:.4g}" for name, value in zip(columns[2:], values)), flush=True)
+        for (corner, iref_ua), values in zip(runs, found):
+            rows.append((corner, iref_ua) + values)
+            print(f"{corner} {columns[1][:-3]} {iref_ua} uA: " + ", ".join(
+                f"{name} {value:.4g}" for name, value in zip(columns[2:], values)), flush=True)
     except RecordError as error:
         print(f"delay_table: {error}", file=sys.stderr)
         return 1
