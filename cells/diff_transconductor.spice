@@ -25,7 +25,7 @@ xTR  sr     vtail  vdda  vdda  sg13_lv_pmos  w=62u   l=4u     ng=31
 xPA  suma   vga    sa    vdda  sg13_lv_pmos  w=60u   l=1u     ng=30
 xPB  sumb   vgb    sb    vdda  sg13_lv_pmos  w=60u   l=1u     ng=30
 xPR  nr     vb     sr    vdda  sg13_lv_pmos  w=62u   l=1u     ng=31
-xRS  sa     sb     vssa        rppd          w=2u    l=32u    b=0     $ 0.10 uA/mV into each ring at tt, 0.75 MHz/mV of the resized ring
+xRS  sa     sb     vssa        rppd          w=2u    l=32u    b=0     $ 0.10 uA/mV into each ring at tt, 0.6 MHz/mV on the resized ring (5.9 MHz/uA)
 
 * ------------------------------------------------------------------------------
 * Common-mode sinks

@@ -28,8 +28,9 @@ def every_crossing(root, bench, **special):
 
 
 def test_figures_of_a_log():
-    found = crossings.figures("noise: an estimate\nring_uv = 26.67\n  gm_us=408\nname = abc\nx = 1e-3\n")
-    assert found == {"ring_uv": "26.67", "gm_us": "408", "x": "1e-3"}
+    found = crossings.figures("noise: an estimate\nring_uv = 26.67\n  gm_us=408\nname = abc\nx = 1e-3\n"
+                              "rise = 2.5e-9 from= 1e-9 to= 3e-9\nratio = 2x\n")
+    assert found == {"ring_uv": "26.67", "gm_us": "408", "x": "1e-3", "rise": "2.5e-9"}
 
 
 def test_report_holds_every_figure(tmp_path):

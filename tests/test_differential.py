@@ -424,7 +424,7 @@ def test_report_later_part_replaces_a_run_and_keeps_the_failure(tmp_path):
                                     "|---|---|---|---|---|---|---|---|\n")
     parts, runs, failures = diff_report.gather([first, rerun])
     assert list(parts) == ["all", "tuning"]
-    assert runs["tuning"]["tt"] == {"steps_min": 2.5}
+    assert runs["tuning"]["tt"] == {"steps_min": 2.5, "part": "tuning"}
     assert failures == {("all", "tuning", "tt"): "tuning: a level"}
     text = diff_report.report([first, rerun], "make differential", "commit 0000000")
     assert "47.5 (tt)" in text and "2.5 (tt)" in text

@@ -7,8 +7,10 @@ import re
 import sys
 
 from liaripple.records import RecordError
+from liaripple.runlog import printed_figures
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# A measure's trailing from= and to= fields do not hide its figure
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
 # Crossings in report order, with the conditions that benches/crossings.toml
 # gives them.
@@ -27,12 +29,7 @@ CROSSINGS = {
 
 def figures(text):
     """Every 'name = number' line, in order, the last value of a name kept."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found[match.group(1)] = match.group(2)
-    return found
+    return printed_figures(text, FIGURE)
 
 
 def read_run(folder):

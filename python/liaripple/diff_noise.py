@@ -5,8 +5,6 @@
 import os
 import sys
 
-import numpy as np
-
 from liaripple import noise
 from liaripple.records import RecordError, run_folder
 from liaripple.runlog import check_run
@@ -35,11 +33,7 @@ def main(environ=os.environ):
     except RecordError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for name, value in factors.items():
-        print(f"{name} = {value:.6g}")
-    for name, power in parts.items():
-        print(f"{name}_uv = {np.sqrt(power) * 1e6:.4f}")
-    print(f"input_noise_uv = {np.sqrt(sum(parts.values())) * 1e6:.4f}")
+    noise.print_parts(parts, factors, "input_noise_uv")
     print("noise: an estimate from .noise at the operating point, integrated directly for two rings, "
           "not a periodic noise analysis", file=sys.stderr)
     return 0

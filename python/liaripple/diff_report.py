@@ -159,8 +159,10 @@ def table(header, rows):
 
 
 def bench_table(runs, bench, names):
+    """Figures of every run of a bench, under the part that made the run."""
     columns = sorted(runs.get(bench, {}))
-    rows = [[name] + [number(runs[bench][run].get(name)) for run in columns] for name in names]
+    rows = [["part"] + [runs[bench][run].get("part", "--") for run in columns]]
+    rows += [[name] + [number(runs[bench][run].get(name)) for run in columns] for name in names]
     return table(["Figure"] + columns, rows)
 
 
@@ -180,11 +182,11 @@ def gather(specs):
         if not spec.is_dir():
             failures[(part, "every bench", "every run")] = f"{spec} is missing: not run"
             continue
-        parts[part] = (read_values(spec / "values.csv"), read_status(spec / "table.md"))
         part_runs, part_failures = read_runs(spec)
+        parts[part] = (read_values(spec / "values.csv"), read_status(spec / "table.md"), set(part_runs))
         for bench, records in part_runs.items():
             for run, found in records.items():
-                runs.setdefault(bench, {})[run] = found
+                runs.setdefault(bench, {})[run] = {**found, "part": part}
                 failed = (bench, run) in part_failures
                 if failed:
                     failures[(part, bench, run)] = part_failures[(bench, run)]
@@ -215,11 +217,11 @@ def report(specs, source, revision, config=CONFIG):
         bound = " to ".join(part for part in (
             f"{row['min']} min" if "min" in row else "", f"{row['max']} max" if "max" in row else "") if part)
         shown = False
-        for part, (values, status) in parts.items():
+        for part, (values, status, benches) in parts.items():
             found = [(where, value) for (name, where), value in values.items() if name == row["name"]]
-            if not found:
+            if not found and row["figure"].split(".")[0] not in benches:
                 continue
-            figures = ", ".join(f"{number(value)} ({where})" for where, value in sorted(found))
+            figures = ", ".join(f"{number(value)} ({where})" for where, value in sorted(found)) or "no figure"
             lines.append([row["name"], bound, part, figures, status.get(row["about"], "no status")])
             shown = True
         if not shown:
@@ -244,10 +246,17 @@ def report(specs, source, revision, config=CONFIG):
     for run in sorted(set(small) | set(fast)):
         gain = small.get(run)
         saved, moved, keep = fast.get(run, (None, None, None))
+        seconds = [runs.get(bench, {}).get(run, {}).get("run_seconds") for bench in ("sndr", "sndr_levers")]
+        origin = "/".join(runs.get(bench, {}).get(run, {}).get("part", "--") for bench in ("sndr", "sndr_levers"))
         lines.append([run, number(gain), "within" if gain is not None and abs(gain) <= SMALL_GAIN_PCT
                       else ("--" if gain is None else "outside"),
+                      number(seconds[0]), number(seconds[1]), origin,
                       number(saved), number(moved), "--" if keep is None else ("yes" if keep else "no")])
-    out.append(table(["Run", "Small gain (%)", "10%", "Time saved (%)", "SNDR moved (dB)", "Keep"], lines))
+    out.append(table(["Run", "Small gain (%)", "10%", "Plain (s)", "Levers (s)", "Parts", "Time saved (%)",
+                      "SNDR moved (dB)", "Keep"], lines))
+    out += ["The run times are wall times of one thread each, with the other runs of the same parts "
+            "sharing the 8 cores; a plain run and a lever run of different parts ran under different "
+            "loads.", ""]
 
     out += ["4 Tuning", "-" * 8, "",
             "The tuning bench steps rail against gnd and both together. The table below gives each "

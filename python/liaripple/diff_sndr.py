@@ -26,40 +26,17 @@ CODE_LIMIT = sndr.STEPS - 2
 # Record
 # ------------------------------------------------------------------------------
 
+def in_range(values):
+    return (all(0 <= values[name] < 1 << sndr.STEPS for name in HEX_COLUMNS)
+            and all(0 <= values[name] < sndr.PHASE_MODULUS for name in ("phase_a", "phase_b", "phase"))
+            and all(0 <= values[name] < sndr.STEPS for name in ("code_a", "code_b"))
+            and abs(values["code"]) <= sndr.STEPS - 1
+            and values["valid"] in (0, 1) and values["rejected"] in (0, 1))
+
+
 def read_record(path):
     """Columns of the revision's phase.txt, each checked for its range."""
-    path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}")
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, {len(COLUMNS)} expected")
-        try:
-            row = [int(field, 16) if name in HEX_COLUMNS else int(field)
-                   for name, field in zip(COLUMNS, fields)]
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a number in '{line.strip()}'")
-        values = dict(zip(COLUMNS, row))
-        in_range = (all(0 <= values[name] < 1 << sndr.STEPS for name in HEX_COLUMNS)
-                    and all(0 <= values[name] < sndr.PHASE_MODULUS for name in ("phase_a", "phase_b", "phase"))
-                    and all(0 <= values[name] < sndr.STEPS for name in ("code_a", "code_b"))
-                    and abs(values["code"]) <= sndr.STEPS - 1
-                    and values["valid"] in (0, 1) and values["rejected"] in (0, 1))
-        if not in_range:
-            raise RecordError(f"{path}:{number}: value out of range in '{line.strip()}'")
-        rows.append(row)
-    if not rows:
-        raise RecordError(f"{path} holds no records")
-    data = np.array(rows, dtype=np.int64)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return sndr.read_columns(path, COLUMNS, HEX_COLUMNS, in_range, RecordError)
 
 
 def ring_view(record, ring):

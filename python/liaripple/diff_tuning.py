@@ -33,18 +33,7 @@ MOST_STEPS = 15
 def source_levels(t, rail, gnd, expected=LEVELS):
     """Spans of the levels where rail and gnd are both flat, keyed by
     (rail - gnd, gnd) offsets from the first level in whole mV."""
-    flat = (np.abs(np.diff(rail)) < tuning.FLAT_VOLTS) & (np.abs(np.diff(gnd)) < tuning.FLAT_VOLTS)
-    spans = []
-    start = None
-    for index, quiet in enumerate(flat):
-        if quiet and start is None:
-            start = index
-        elif not quiet and start is not None:
-            spans.append((start, index))
-            start = None
-    if start is not None:
-        spans.append((start, len(rail) - 1))
-    spans = [(a, b) for a, b in spans if t[b] - t[a] > 10e-9]
+    spans = tuning.flat_spans(t, rail, gnd)
     if not spans:
         raise RecordError("rail and gnd have no common flat level")
     base_rail, base_gnd = rail[spans[0][0]], gnd[spans[0][0]]

@@ -192,6 +192,16 @@ def model_estimate(folder, gate_v2, ring_gate_v2, rail_gain, clocks=MODEL_CLOCKS
     return in_band_rms(record["phase_steps"], MODEL_K1_HZ_PER_V, rail_gain)
 
 
+def print_parts(parts, factors, total):
+    """The transfer's factors, each part's rms and the parts' sum under the
+    name total."""
+    for name, value in factors.items():
+        print(f"{name} = {value:.6g}")
+    for name, power in parts.items():
+        print(f"{name}_uv = {np.sqrt(power) * 1e6:.4f}")
+    print(f"{total} = {np.sqrt(sum(parts.values())) * 1e6:.4f}")
+
+
 def main(environ=os.environ):
     try:
         folder = run_folder(environ)
@@ -204,11 +214,7 @@ def main(environ=os.environ):
     except (RecordError, model.ModelError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for name, value in factors.items():
-        print(f"{name} = {value:.6g}")
-    for name, power in parts.items():
-        print(f"{name}_uv = {np.sqrt(power) * 1e6:.4f}")
-    print(f"input_noise_integrated_uv = {np.sqrt(sum(parts.values())) * 1e6:.4f}")
+    print_parts(parts, factors, "input_noise_integrated_uv")
     print(f"input_noise_uv = {modelled * 1e6:.4f}")
     print("noise: an estimate from .noise at the operating point, run through the model with its "
           "quantiser removed, not a periodic noise analysis", file=sys.stderr)

@@ -54,11 +54,11 @@ def check_run(folder, solved=TRANSIENT_START):
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
 
 
-def printed_figures(text):
+def printed_figures(text, pattern=FIGURE):
     """Every figure that a deck printed, by name, the last value of a name kept."""
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if match:
             found[match.group(1)] = match.group(2)
     return found

@@ -38,35 +38,45 @@ class SndrError(Exception):
 # Record
 # ------------------------------------------------------------------------------
 
-def read_record(path):
-    """Columns of phase.txt: time in ps, sampler word, phase, code, valid, rejected."""
+def read_columns(path, columns, hex_columns, in_range, error=SndrError):
+    """Integer columns of a record, hex where named, each row checked by
+    in_range(values) and time increasing."""
     path = pathlib.Path(path)
     try:
         lines = path.read_text().splitlines()
-    except OSError as error:
-        raise SndrError(f"cannot read {path}: {error}")
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure}")
     rows = []
     for number, line in enumerate(lines, start=1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise SndrError(f"{path}:{number}: {len(fields)} fields, {len(COLUMNS)} expected")
+        if len(fields) != len(columns):
+            raise error(f"{path}:{number}: {len(fields)} fields, {len(columns)} expected")
         try:
-            row = [int(fields[0]), int(fields[1], 16)] + [int(field) for field in fields[2:]]
+            row = [int(field, 16) if name in hex_columns else int(field)
+                   for name, field in zip(columns, fields)]
         except ValueError:
-            raise SndrError(f"{path}:{number}: not a number in '{line.strip()}'")
-        word, phase, code, valid, rejected = row[1:]
-        if (not 0 <= word < 1 << STEPS or not 0 <= phase < PHASE_MODULUS or not 0 <= code < STEPS
-                or valid not in (0, 1) or rejected not in (0, 1)):
-            raise SndrError(f"{path}:{number}: value out of range in '{line.strip()}'")
+            raise error(f"{path}:{number}: not a number in '{line.strip()}'")
+        if not in_range(dict(zip(columns, row))):
+            raise error(f"{path}:{number}: value out of range in '{line.strip()}'")
         rows.append(row)
     if not rows:
-        raise SndrError(f"{path} holds no records")
+        raise error(f"{path} holds no records")
     data = np.array(rows, dtype=np.int64)
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise SndrError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+        raise error(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(columns)}
+
+
+def in_range(values):
+    return (0 <= values["word"] < 1 << STEPS and 0 <= values["phase"] < PHASE_MODULUS
+            and 0 <= values["code"] < STEPS and values["valid"] in (0, 1) and values["rejected"] in (0, 1))
+
+
+def read_record(path):
+    """Columns of phase.txt: time in ps, sampler word, phase, code, valid, rejected."""
+    return read_columns(path, COLUMNS, ("word",), in_range)
 
 
 def select_window(record, start_ps=START_PS, length=LENGTH):

@@ -41,10 +41,10 @@ COLUMNS = ("p0", "vdda", "vg", "vb", "rail_src")
 # Levels of the staircase
 # ------------------------------------------------------------------------------
 
-def levels(t, rail, expected=LEVELS_MV):
-    """Spans (start, end) of every flat level of the rail source, keyed by its
-    offset from the first level in whole mV."""
-    flat = np.abs(np.diff(rail)) < FLAT_VOLTS
+def flat_spans(t, *sources):
+    """Spans (start, end) of samples where every source is flat for more
+    than 10 ns."""
+    flat = np.logical_and.reduce([np.abs(np.diff(source)) < FLAT_VOLTS for source in sources])
     spans = []
     start = None
     for index, quiet in enumerate(flat):
@@ -54,8 +54,14 @@ def levels(t, rail, expected=LEVELS_MV):
             spans.append((start, index))
             start = None
     if start is not None:
-        spans.append((start, len(rail) - 1))
-    spans = [(a, b) for a, b in spans if t[b] - t[a] > 10e-9]
+        spans.append((start, len(t) - 1))
+    return [(a, b) for a, b in spans if t[b] - t[a] > 10e-9]
+
+
+def levels(t, rail, expected=LEVELS_MV):
+    """Spans (start, end) of every flat level of the rail source, keyed by its
+    offset from the first level in whole mV."""
+    spans = flat_spans(t, rail)
     if not spans:
         raise RecordError("the rail source has no flat level")
     base = rail[spans[0][0]]

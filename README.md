@@ -124,7 +124,68 @@ doc/notes/input-settle-divider.md), and the start-up figures above use that sequ
 divider draws 0.75 mA from vdda (its design current, from the same note). The logic's valid output rises at the sixth
 rising edge of clk after rst_n is released (RTL in Icarus, tests/test_logic.py, run by CI).
 
-## 2 Use
+## 2 Revision: two matched rings, beside the product
+
+Architecture section 9 adds a second, matched ring for differential rail-to-ground sensing (DR19 to DR24 in
+doc/design_review.rst). Stage 4 builds it beside the product: its own top (cells/liaripple_diff.spice), new cells
+under their own names (diff_transconductor, diff_ring, diff_bias), today's ripple_input and sampler_bank twice, two
+cores of today's logic with the signed difference (rtl/liaripple_diff_logic.sv), its own benches under
+benches/differential/ and one configuration, benches/differential.toml. Its rows carry the specification's limits
+and the revision's targets of architecture section 9.4 (stretch rows, printed only). Every figure of the revision
+is from the schematic with estimated wire loads, and `make differential` runs it outside CI; the product and its
+CI are unchanged by it.
+
+```
+ rail ──── ripple_input ── vga ─┐                       ┌─ suma ── xCA (vcas) ── ictla ──► diff_ring a ──► sampler_bank a ──► core a ─┐
+                            vb ─┤ PMOS pair, xRS between├                                                                        ├─► code = code_a - code_b
+ gnd_mon ─ ripple_input ── vgb ─┘ the sources, 2 tails  └─ sumb ── xCB (vcas) ── ictlb ──► diff_ring b ──► sampler_bank b ──► core b ─┘
+                                   replica half (gate at vb) ── sink diode ── xNA, xNB remove each half's DC at suma, sumb
+ iref ──► diff_bias ── vtail, vcas, 10 uA centre into suma and sumb, 1.1 uA floor into each ring
+```
+
+The tone is on rail and gnd_mon returns to the bench's ground through 1 Ohm, so the code reads rail against the
+monitored ground. The table below gives the rows of benches/differential.toml from doc/differential.rst, which
+python/liaripple/diff_report.py writes from the runs of `make differential` (schematic, outside CI; run on commit
+c3c8e98 as the part all, with three benches rerun on commits 5e5af89 and 1e02bab as the parts seeds, tuning and levers,
+after the design failures in doc/notes/diff-tuning-levels.md and doc/notes/diff-seed-singular.md). The revision's
+targets (architecture section 9.4) are stretch rows, printed and gating nothing.
+
+| Row | Limit | tt | slow | fast | Seeds 1 to 5 at tt | Status |
+|---|---|---|---|---|---|---|
+| sndr_typical, sndr_corners, sndr_mismatch (dB) | 43 min at tt, 38 min | 50.95 | 45.55 | 49.32 | 49.09, 49.10, 43.10, 49.27, 50.91 | met |
+| gain (counts/mV) | 0.05 min | 0.0968 | 0.0879 | 0.0917 | 0.103, 0.101, 0.092, 0.094, 0.093 | met |
+| power (mW) | 1.2 max at tt | 0.763 | 0.654 | 0.895 | | met |
+| input_highpass (kHz), worse input | 20 max | 9.89 | 6.23 | 17.39 | | met |
+| ring_startup (ns), later ring | 100 max | 37.56 | 38.18 | 37.76 | | met |
+| ring_steps_low, ring_steps_high (steps), either ring | 1 min, 15 max | 2.03, 9.82 | -- | 2.22, 9.63 | | met |
+| decision_time (ns, slow at 105 C), today's sampler | 1.2 max | | 0.975 | | | met |
+| noise (uV rms, estimate, two rings) | 180 max | 103.6 | 102.7 | 107.7 | | met |
+| target: record SNDR (dB) | 46 min at tt, 44 min elsewhere | 50.95 | 45.55 | 49.32 | 43.10 in seed 3 | missed in seed 3 |
+| target: code's k2/k1 (1/V) | 0.067 max in magnitude | +0.127 | -- | +0.078 | | missed |
+| target: common-mode rejection (dB) | 30 min | 105 | -- | 100 | | met |
+| target: 1 mV step against the gain (%) | 10 max in magnitude | +0.35 | -- | -0.52 | | met |
+| target: 6 mVpp record's gain against 60 mVpp (%) | 10 max in magnitude | -0.24 | -0.38 | +0.97 | | met |
+| target: noise (uV rms) | 120 max | 103.6 | 102.7 | 107.7 | | met |
+
+
+Every row of the specification holds on the revision's schematic at the three corners and in the five seeds, with
+the test tone on rail alone. The code's SNDR at tt rises from the product's 43.12 dB (extracted core) to 50.95 dB,
+and its gain from 0.072 to 0.097 counts/mV, at 0.763 mW against the product's 0.918 mW. Three of the revision's
+targets are missed and stand in signoff/pending with their causes: the SNDR of seed 3 (43.10 dB against 44; the two
+rings match to 13% in gain there, doc/notes/diff-ring-match.md), the code's k2/k1 at tt and fast, and the design
+point of 0.12 counts/mV at tt (0.097, because the resized ring tunes by 5.9 MHz per uA, not the 7.5 assumed,
+doc/notes/diff-ring-sizing.md). Each block's current at every corner, the rings' own figures, the speed-lever runs
+and the failed runs are in doc/differential.rst.
+
+The revision's SNDR deck (two rings and two banks, 1500 ns at a 20 ps bound) took 2417 to 2691 s of wall time at the
+corners and seeds with eight such runs sharing the 8 cores (part all), and 4493 to 4732 s in the part seeds, which
+shared the cores with twelve runs. It was not run alone on one thread. The speed levers (the trapezoidal rule,
+KLU and a 50 ps bound on the step; the revision's cells are schematics, so merged fingers of an extracted netlist do
+not apply) cut the time at tt from 4555 s to 2362 s in the same wave (-48%), but moved the record's SNDR by -0.59 dB
+at tt, -0.39 dB at slow and +0.15 dB at fast; the tt move is over the 0.5 dB allowed, so no lever is taken.
+
+
+## 3 Use
 
 `make` builds the logic for the transistor runs, draws the core, converts the test tone at the typical corner and
 writes the spectrum plot build/plots/spectrum_tt.png from that record; `make doc-plots` copies it over the committed
@@ -150,19 +211,19 @@ Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts under FLOW_HOME, KLayout
 kit under PDK_ROOT, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
 
-## 3 Layout of the repository
+## 4 Layout of the repository
 
 The folders hold the following.
 
 | Folder | Content |
 |---|---|
-| cells/ | one block a file (ripple_input, transconductor, bias_tree, ring, sampler), the sampler bank and the top netlist |
-| benches/ | plain ngspice decks, one per bench that the limits name, the logic's d_cosim top, and the configurations of the runs outside CI |
+| cells/ | one block a file (ripple_input, transconductor, bias_tree, ring, sampler), the sampler bank and the top netlist; the revision's cells (diff_transconductor, diff_ring, diff_bias) and its top, liaripple_diff |
+| benches/ | plain ngspice decks, one per bench that the limits name, the logic's d_cosim tops, the revision's decks (differential/), and the configurations of the runs outside CI |
 | layout/ | the gdstk scripts that draw the ring and the transconductor from the kit's PCells, and the picture script |
-| rtl/ | synthesisable SystemVerilog of the logic |
+| rtl/ | synthesisable SystemVerilog of the logic, and the revision's two cores with their difference |
 | model/ | the real-number SystemVerilog model of the ring and samplers, and its top for Python runs |
 | flow/ | the OpenROAD flow script of the logic, its settings and constraints |
 | python/liaripple/ | measurements, the model bench, sizing tables and plots |
 | signoff/ | the sign-off configurations, the copies of the locked limits, and pending |
 | tests/ | unit tests, generated cases (cases/), planted faults (faults/) |
-| doc/ | datasheet, design review record, long records, sizing tables, notes on design failures, plots |
+| doc/ | datasheet, design review record, long records, the revision's runs (differential.rst), sizing tables, notes on design failures, plots |

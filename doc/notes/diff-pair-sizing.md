@@ -104,7 +104,7 @@ The centre current is set by the unit count of xPCA and xPCB (0.5 uA a unit, 1 u
 |---|---|---|---|
 | k1 per ring | 0.0908 uA/mV | 0.0849 uA/mV | 0.0797 uA/mV |
 
-The figures of sections 2 to 4 are those of the first cut (xRS 45 um, 18 centre units). On the resized ring (diff_ring, about 7.5 MHz per uA of control current near its centre, 81 MHz at 9.75 uA at tt) 0.085 uA/mV gave less than the design point of DR21, g = 0.06 counts/mV a ring at a centre near 6.4 steps. The cell now has xRS at 32 um, about 0.10 uA/mV into each ring at tt, and 20 centre units, 10 uA a ring; the revision's benches (`make differential`, doc/differential.rst) give the figures of this trim.
+The figures of sections 2 to 4 are those of the first cut (xRS 45 um, 18 centre units). On the resized ring (diff_ring, about 5.9 MHz per uA of control current near its centre and 75 MHz at 10 uA at tt, doc/sizing/diff_ring_delay.csv) 0.085 uA/mV gave less than the design point of DR21, g = 0.06 counts/mV a ring at a centre near 6.4 steps. The cell now has xRS at 32 um, about 0.10 uA/mV into each ring at tt, and 20 centre units, 10 uA a ring; the revision's benches (`make differential`, doc/differential.rst) give the figures of this trim.
 
 A different tail current needs the finger count of xTA and xTB (1 uA a finger), one finger more in xTR and xPR, the sinks' width in proportion, the length of xRD, xRA and xRB in inverse proportion, and xRS set again.
 
