@@ -197,6 +197,7 @@ DIFF_BENCHES_tuning  := tuning
 DIFF_BENCHES_levers  := sndr_levers
 DIFF_JOBS    ?= 8
 DIFF_PARTS   ?= all
+DIFF_REPORT  ?= doc/differential.rst
 
 .PHONY: differential-rows differential-records differential-all differential-seeds differential-tuning differential-levers differential-report
 
@@ -211,9 +212,10 @@ differential-rows differential-records differential-all differential-seeds diffe
 	  --out build/differential/$* > build/differential.$*.log 2>&1; echo $$? > build/differential.$*.status
 	cat build/differential.$*.log
 
-# from the parts named in DIFF_PARTS (rows records, or all)
+# from the parts named in DIFF_PARTS (rows records, or all); a part rerun on
+# its own may be written to its own file through DIFF_REPORT
 differential-report: deps
-	$(PYTHON) -m liaripple.diff_report doc/differential.rst "make differential" \
+	$(PYTHON) -m liaripple.diff_report $(DIFF_REPORT) "make differential" \
 	  $(foreach part,$(DIFF_PARTS),build/differential/$(part)/spec) \
 	  --revision $(foreach part,$(DIFF_PARTS),build/differential.$(part).revision)
 	@for part in $(DIFF_PARTS); do [ "$$(cat build/differential.$$part.status 2>/dev/null)" = 0 ] || exit 1; done

@@ -429,3 +429,18 @@ def test_report_later_part_replaces_a_run_and_keeps_the_failure(tmp_path):
     text = diff_report.report([first, rerun], "make differential", "commit 0000000")
     assert "47.5 (tt)" in text and "2.5 (tt)" in text
     assert "parts: all, tuning" in text
+
+
+def test_report_of_one_part_leaves_out_what_it_did_not_run(tmp_path):
+    spec = tmp_path / "tuning" / "spec"
+    folder = spec / "tuning" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("steps_min = 2.5\ncode_k2_over_k1 = 0.127\n")
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nring_steps_low,tt,2.5,steps,schematic\n")
+    (spec / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                   "|---|---|---|---|---|---|---|---|\n")
+    text = diff_report.report([spec], "make differential-tuning", "commit 0000000")
+    assert "0.127" in text and "2.5 (tt)" in text
+    assert "sndr_typical          43 min" in text and "not run in these parts" in text
+    assert "Not run in these parts." in text and "Neither record ran in these parts." in text
+    assert "No run failed." in text

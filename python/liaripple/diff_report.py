@@ -161,6 +161,8 @@ def table(header, rows):
 def bench_table(runs, bench, names):
     """Figures of every run of a bench, under the part that made the run."""
     columns = sorted(runs.get(bench, {}))
+    if not columns:
+        return "Not run in these parts.\n"
     rows = [["part"] + [runs[bench][run].get("part", "--") for run in columns]]
     rows += [[name] + [number(runs[bench][run].get(name)) for run in columns] for name in names]
     return table(["Figure"] + columns, rows)
@@ -225,7 +227,7 @@ def report(specs, source, revision, config=CONFIG):
             lines.append([row["name"], bound, part, figures, status.get(row["about"], "no status")])
             shown = True
         if not shown:
-            lines.append([row["name"], bound, "--", "no figure", "not run"])
+            lines.append([row["name"], bound, "--", "no figure", "not run in these parts"])
     out.append(table(["Row", "Limit", "Part", "Figures", "Status"], lines))
 
     out += ["2 Conversion", "-" * 12, "",
@@ -252,8 +254,11 @@ def report(specs, source, revision, config=CONFIG):
                       else ("--" if gain is None else "outside"),
                       number(seconds[0]), number(seconds[1]), origin,
                       number(saved), number(moved), "--" if keep is None else ("yes" if keep else "no")])
-    out.append(table(["Run", "Small gain (%)", "10%", "Plain (s)", "Levers (s)", "Parts", "Time saved (%)",
-                      "SNDR moved (dB)", "Keep"], lines))
+    if not lines:
+        out += ["Neither record ran in these parts.", ""]
+    else:
+        out.append(table(["Run", "Small gain (%)", "10%", "Plain (s)", "Levers (s)", "Parts",
+                          "Time saved (%)", "SNDR moved (dB)", "Keep"], lines))
     out += ["The run times are wall times of one thread each, with the other runs of the same parts "
             "sharing the 8 cores; a plain run and a lever run of different parts ran under different "
             "loads.", ""]
