@@ -433,7 +433,7 @@ transconductor changes in doc/notes/crossing-fast-cold-range.md), and the archit
 of k2/k1 at tt and fast.
 
 The revision with a second, matched ring (architecture section 9) converts beside the product, outside CI, as a
-schematic with estimated wire loads: doc/differential.rst records every figure of ``make differential``, and the
+schematic with estimated wire loads: doc/differential.rst and doc/differential-tuning.rst record every figure of ``make differential``, and the
 README gives its results. It meets every row of the specification there; three of its own targets (the SNDR of one
 mismatch seed, the code's k2/k1, and the design gain of 0.12 counts/mV at tt) stand in signoff/pending. This
 datasheet describes the single-ended product until the revision replaces it.

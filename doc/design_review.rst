@@ -226,7 +226,7 @@ doc/differential.rst), and stage 6 moves its rows into CI.
      - the revision's tuning bench, which prints c, g and m for each ring and the advance over plus and minus
        80 mV differential and common mode at every corner (rows ring_steps_low and ring_steps_high of
        benches/differential.toml): at tt each ring sits at 6.12 steps with g = 0.050 counts/mV and m = 0.0082 per
-       mV, and advances 2.03 to 9.82 steps (doc/differential.rst).
+       mV, and advances 2.03 to 9.82 steps, and 1.71 to 8.85 at slow (doc/differential-tuning.rst).
    * - DR22
      - Today's transconductor (374 uA) or today's rings (2 x 181 uA) beside the other blocks overrun 1.2 mW.
      - high
@@ -243,8 +243,8 @@ doc/differential.rst), and stage 6 moves its rows into CI.
        from the two rings' unquantised phases in the SNDR record. Bins 6 and 9 of the code are printed only.
      - the revision's tuning bench (code_k2_over_k1) and sndr bench (phase_hd2_dbc, from interpolated crossing
        times of one phase of each ring), at every corner; tests/test_differential.py checks the phase HD2 on
-       closed-form rings. The code's k2/k1 is +0.127 per volt at tt and +0.078 at fast, over the 0.067 of the
-       target, which stands in signoff/pending (differential_k2_target).
+       closed-form rings. The code's k2/k1 is +0.127 per volt at tt, +0.272 at slow and +0.078 at fast, over the
+       0.067 of the target, which stands in signoff/pending (differential_k2_target).
    * - DR24
      - Two independent rings carry twice one ring's spurs (-53.8 dBc), and the spread over start states does not
        narrow with two rings, so the draft's budget at G = 0.11 counts/mV left 45.7 dB at typical and 43.7 dB at

@@ -144,11 +144,12 @@ CI are unchanged by it.
 ```
 
 The tone is on rail and gnd_mon returns to the bench's ground through 1 Ohm, so the code reads rail against the
-monitored ground. The table below gives the rows of benches/differential.toml from doc/differential.rst, which
-python/liaripple/diff_report.py writes from the runs of `make differential` (schematic, outside CI; run on commit
-c3c8e98 as the part all, with three benches rerun on commits 5e5af89 and 1e02bab as the parts seeds, tuning and levers,
-after the design failures in doc/notes/diff-tuning-levels.md and doc/notes/diff-seed-singular.md). The revision's
-targets (architecture section 9.4) are stretch rows, printed and gating nothing.
+monitored ground. The table below gives the rows of benches/differential.toml from the runs of `make differential`
+(schematic, outside CI), which python/liaripple/diff_report.py records: doc/differential.rst holds the part all (commit
+c3c8e98) and the parts seeds and levers (commits 5e5af89 and 1e02bab), rerun after the design failures in
+doc/notes/diff-tuning-levels.md and doc/notes/diff-seed-singular.md, and doc/differential-tuning.rst holds the part
+tuning (commit 214916b; the revision's cells are those of 5e5af89). The revision's targets (architecture section 9.4)
+are stretch rows, printed and gating nothing.
 
 | Row | Limit | tt | slow | fast | Seeds 1 to 5 at tt | Status |
 |---|---|---|---|---|---|---|
@@ -157,32 +158,42 @@ targets (architecture section 9.4) are stretch rows, printed and gating nothing.
 | power (mW) | 1.2 max at tt | 0.763 | 0.654 | 0.895 | | met |
 | input_highpass (kHz), worse input | 20 max | 9.89 | 6.23 | 17.39 | | met |
 | ring_startup (ns), later ring | 100 max | 37.56 | 38.18 | 37.76 | | met |
-| ring_steps_low, ring_steps_high (steps), either ring | 1 min, 15 max | 2.03, 9.82 | -- | 2.22, 9.63 | | met |
+| ring_steps_low, ring_steps_high (steps), either ring | 1 min, 15 max | 2.03, 9.82 | 1.71, 8.85 | 2.22, 9.63 | | met |
 | decision_time (ns, slow at 105 C), today's sampler | 1.2 max | | 0.975 | | | met |
 | noise (uV rms, estimate, two rings) | 180 max | 103.6 | 102.7 | 107.7 | | met |
 | target: record SNDR (dB) | 46 min at tt, 44 min elsewhere | 50.95 | 45.55 | 49.32 | 43.10 in seed 3 | missed in seed 3 |
-| target: code's k2/k1 (1/V) | 0.067 max in magnitude | +0.127 | -- | +0.078 | | missed |
-| target: common-mode rejection (dB) | 30 min | 105 | -- | 100 | | met |
-| target: 1 mV step against the gain (%) | 10 max in magnitude | +0.35 | -- | -0.52 | | met |
+| target: code's k2/k1 (1/V) | 0.067 max in magnitude | +0.127 | +0.272 | +0.078 | | missed |
+| target: common-mode rejection (dB) | 30 min | 105 | 95 | 100 | | met |
+| target: 1 mV step against the gain (%) | 10 max in magnitude | +0.35 | +0.29 | -0.52 | | met |
 | target: 6 mVpp record's gain against 60 mVpp (%) | 10 max in magnitude | -0.24 | -0.38 | +0.97 | | met |
 | target: noise (uV rms) | 120 max | 103.6 | 102.7 | 107.7 | | met |
 
 
 Every row of the specification holds on the revision's schematic at the three corners and in the five seeds, with
 the test tone on rail alone. The code's SNDR at tt rises from the product's 43.12 dB (extracted core) to 50.95 dB,
-and its gain from 0.072 to 0.097 counts/mV, at 0.763 mW against the product's 0.918 mW. Three of the revision's
-targets are missed and stand in signoff/pending with their causes: the SNDR of seed 3 (43.10 dB against 44; the two
-rings match to 13% in gain there, doc/notes/diff-ring-match.md), the code's k2/k1 at tt and fast, and the design
-point of 0.12 counts/mV at tt (0.097, because the resized ring tunes by 5.9 MHz per uA, not the 7.5 assumed,
-doc/notes/diff-ring-sizing.md). Each block's current at every corner, the rings' own figures, the speed-lever runs
-and the failed runs are in doc/differential.rst.
+and its gain from 0.072 to 0.097 counts/mV, at 0.763 mW against the product's 0.918 mW. The least advance is 1.71
+steps, on ring a at +80 mV at slow. Three of the revision's targets are missed and stand in signoff/pending with their
+causes and attempts: the SNDR of seed 3 (43.10 dB against 44, where the two rings differ by 13% in gain; a ring with
+four times the area in its starving and bias devices gave 49.69 dB in that seed as a scratch copy in the converter,
+and is not in the cell until the other benches are rerun on it, doc/notes/diff-ring-match.md), the code's k2/k1
+(+0.127, +0.272 and +0.078 per volt at tt, slow and fast, because the driven half's source alone follows a rail
+step while the summing nodes stay; summing nodes that follow the sources gave +0.0035 at tt as a scratch copy,
+doc/notes/diff-code-k2.md), and the design point of 0.12 counts/mV at tt (0.097, because the resized ring tunes by
+5.9 MHz per uA, not the 7.5 assumed; a shorter xRS with a 12 uA centre gave 0.119 at tt as a scratch copy,
+doc/notes/diff-gain-point.md). None of the three scratch changes is in the cells, since the other corners and benches
+have not been run on them. Each block's current at every corner, the rings' own figures, the speed-lever runs and
+the failed runs are in doc/differential.rst, and each ring's tuning curve in doc/differential-tuning.rst.
 
-The revision's SNDR deck (two rings and two banks, 1500 ns at a 20 ps bound) took 2417 to 2691 s of wall time at the
-corners and seeds with eight such runs sharing the 8 cores (part all), and 4493 to 4732 s in the part seeds, which
-shared the cores with twelve runs. It was not run alone on one thread. The speed levers (the trapezoidal rule,
-KLU and a 50 ps bound on the step; the revision's cells are schematics, so merged fingers of an extracted netlist do
-not apply) cut the time at tt from 4555 s to 2362 s in the same wave (-48%), but moved the record's SNDR by -0.59 dB
-at tt, -0.39 dB at slow and +0.15 dB at fast; the tt move is over the 0.5 dB allowed, so no lever is taken.
+The revision's SNDR deck (two rings and two banks, 1500 ns at a 20 ps bound) took 4227 s alone on one thread at slow
+with the machine's stock ngspice, the build that CI runs (commit 48b0846, 45.55 dB as in every earlier run of it),
+against the design review's 10 minutes (DR5); signoff/pending lists it (differential_sndr_runtime). In the parts it
+took 2417 to 2691 s of wall time with eight such runs sharing the 8 cores (part all) and 4493 to 4732 s with twelve
+(part seeds); the build of ngspice behind those two parts was not recorded, and the timed run alone took 1.7 times
+as long as the same run in the part all. The speed levers (the trapezoidal rule, KLU and a 50 ps bound on the step;
+the revision's cells are schematics, so merged fingers of an extracted netlist do not apply) cut the time at tt from
+4555 s to 2362 s in the same wave (-48%), but moved the record's SNDR by -0.59 dB at tt, -0.39 dB at slow and +0.15
+dB at fast; the tt move is over the 0.5 dB allowed, so no lever is taken. The tuning bench took about 65 minutes at
+tt and fast and 2 h 9 min at slow, with up to eight runs sharing the cores.
 
 
 ## 3 Use
@@ -203,7 +214,8 @@ doc/crossings.rst. `make long-records` runs the model over 4096 clocks at each c
 and past full scale, and a held full-scale droop on either side) and writes doc/long_records.rst and its plots.
 `make differential` runs every bench of the two-ring revision (benches/differential.toml) at tt, slow, fast and in
 five mismatch seeds at tt, eight runs at once, and writes doc/differential.rst with python/liaripple/diff_report.py,
-failed runs included (section 2). `make flow` runs the logic's OpenROAD flow into build/flow, and `make flow-plot`
+failed runs included (section 2); `make differential-tuning` reruns the tuning bench alone, and
+`make differential-report DIFF_PARTS=tuning DIFF_REPORT=doc/differential-tuning.rst` records it in its own file. `make flow` runs the logic's OpenROAD flow into build/flow, and `make flow-plot`
 renews doc/plots/logic_routed.png.
 
 The project needs these tools of the machine: ngspice 45 with its d_cosim and Icarus (ivlng) libraries, Icarus
@@ -226,4 +238,4 @@ The folders hold the following.
 | python/liaripple/ | measurements, the model bench, sizing tables and plots |
 | signoff/ | the sign-off configurations, the copies of the locked limits, and pending |
 | tests/ | unit tests, generated cases (cases/), planted faults (faults/) |
-| doc/ | datasheet, design review record, long records, the revision's runs (differential.rst), sizing tables, notes on design failures, plots |
+| doc/ | datasheet, design review record, long records, the revision's runs (differential.rst, differential-tuning.rst), sizing tables, notes on design failures, plots |
