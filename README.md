@@ -215,8 +215,8 @@ and past full scale, and a held full-scale droop on either side) and writes doc/
 `make differential` runs every bench of the two-ring revision (benches/differential.toml) at tt, slow, fast and in
 five mismatch seeds at tt, eight runs at once, and writes doc/differential.rst with python/liaripple/diff_report.py,
 failed runs included (section 2); `make differential-tuning` reruns the tuning bench alone, and
-`make differential-report DIFF_PARTS=tuning DIFF_REPORT=doc/differential-tuning.rst` records it in its own file. `make flow` runs the logic's OpenROAD flow into build/flow, and `make flow-plot`
-renews doc/plots/logic_routed.png.
+`make differential-report DIFF_PARTS=tuning DIFF_REPORT=doc/differential-tuning.rst` records it in its own file.
+`make flow` runs the logic's OpenROAD flow into build/flow, and `make flow-plot` renews doc/plots/logic_routed.png.
 
 The project needs these tools of the machine: ngspice 45 with its d_cosim and Icarus (ivlng) libraries, Icarus
 Verilog, Yosys, OpenROAD with the OpenROAD-flow-scripts under FLOW_HOME, KLayout with the klayout module of $PYTHON_EXE, Magic and Netgen (through `signoff`), the IHP SG13G2

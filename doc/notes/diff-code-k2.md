@@ -29,14 +29,14 @@ Two diagnostic sweeps at tt confirmed the mechanism (build/pair/dc/p1_tt to p5_t
 ## 3 Attempts
 
 1. Summing nodes that follow the sources' common mode (scratch cells build/pair/cells_c1). xRS is split into two halves of 16 um (xRSA, xRSB), whose midpoint sm is the sources' common mode. xCV, now 1.8 um by 4 um with its body on vdda, runs from sm on a new 1 uA tail finger (xTM) into the existing xNV, so vcas sits one xCV below sm and both summing nodes move with the sources. xCV's Vsg is 0.13 V above the pair's, which keeps the summing nodes within 20 mV of nr at the three corners. The replica tail and half lose the finger that fed xCV before (30 fingers, 60 um). Each pair device's Vsd then carries only the differential part of its source's movement, which is antisymmetric between the halves. Static code k2/k1: +0.020 (tt), +0.033 (slow), +0.034 (fast), gain 0.098 counts/mV at tt (dc/c1_CORNER). Tuning bench at tt (full staircase, build/pair/runs/c1_tt, 3839 s of wall time on one thread): code k2/k1 +0.0035 per volt (rings +0.584 and -0.604), gain 0.0986 counts/mV, 2.03 to 9.81 steps, the 1 mV step within 0.42% of the gain, common-mode rejection 69.1 dB.
-2. Attempt 1 with the gain's design point (build/pair/cells_g1, attempt 1 of doc/notes/diff-gain-point.md: halves of 10 um and a 12 uA centre). The table below gives the tuning bench at the three corners (full staircase, build/pair/runs/g1_CORNER) beside the static prediction (dc/g1_CORNER).
+2. Attempt 1 with the gain's design point (build/pair/cells_g1, attempt 1 of doc/notes/diff-gain-point.md: halves of 10 um and a 12 uA centre). The table below gives the tuning bench at tt and slow (full staircase, build/pair/runs/g1_CORNER; fast not run) beside the static prediction (dc/g1_CORNER).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| code k2/k1 (1/V) | +0.021 | +0.019 | FAST_K2 |
-| ring a, ring b k2/k1 (1/V) | +0.698, -0.682 | +0.894, -0.893 | FAST_RINGS |
+| code k2/k1 (1/V) | +0.021 | +0.019 | not run |
+| ring a, ring b k2/k1 (1/V) | +0.698, -0.682 | +0.894, -0.893 | not run |
 | static code k2/k1 (1/V) | +0.022 | +0.029 | +0.032 |
-| common-mode rejection (dB) | 73.2 | 69.3 | FAST_CMRR |
-| wall time (s) | 3817 | 4785 | FAST_WALL |
+| common-mode rejection (dB) | 73.2 | 69.3 | not run |
+| wall time (s) | 3817 | 4785 | not run |
 
-The target is met on the schematic at the three corners by attempt 2, with scratch copies of the cells. The change costs common-mode rejection: the summing nodes now carry the input's common mode, the sinks and centre sources turn it into a current of about 4 uA per volt common to both rings, and the rejection falls from 95 to 105 dB to 69 to FAST_CMRR_LOW dB against the target of 30 dB. It also moves margin from the common gate at fast (-11 mV at zero input against 3 mV) and from the pair at slow (39 mV against 57 mV). The target stays open in signoff/pending (differential_k2_target) until the cells carry the change. Best figures +0.0035 at tt (attempt 1) and +0.021, +0.019 and FAST_K2 at tt, slow and fast (attempt 2). Not done: the sndr records (bin 6, phase HD2), the start-up bench, the input bench and the mismatch seeds were not rerun on the change.
+Attempt 2 meets the target on the schematic at tt and slow, with scratch copies of the cells. Its tuning run at fast was started too late to finish and gave no figure, so fast rests on the static prediction alone (+0.032). The change costs common-mode rejection: the summing nodes now carry the input's common mode, the sinks and centre sources turn it into a current of about 4 uA per volt common to both rings, and the rejection falls from 95 to 105 dB to 69 to 73 dB at tt and slow against the target of 30 dB. It also moves margin from the common gate at fast (-11 mV at zero input against 3 mV) and from the pair at slow (39 mV against 57 mV). The target stays open in signoff/pending (differential_k2_target) until the cells carry the change. Best figures +0.0035 at tt (attempt 1) and +0.021 and +0.019 at tt and slow (attempt 2); fast not run. Not done: the tuning bench at fast, the sndr records (bin 6, phase HD2), the start-up bench, the input bench and the mismatch seeds were not rerun on the change.
