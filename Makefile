@@ -26,6 +26,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 # Runs outside CI, each with its own configuration outside signoff/
 OVERLOAD  := benches/overload.toml
+POWER_UP  := benches/power_up.toml
 RECORDS   := benches/long_records.toml
 CROSSINGS := benches/crossings.toml
 CROSSING_BENCHES := input noise tuning decision
@@ -33,7 +34,7 @@ CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_bcs fast_wcs
 CROSSING_JOBS    ?= 4
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner)/status))
 
-.PHONY: all deps cosim layout layout-deps layout-plot convert plots doc-plots tables pytest signoff test overload crossings long-records flow flow-plot differential clean
+.PHONY: all deps cosim layout layout-deps layout-plot convert plots doc-plots tables pytest signoff test overload power-up crossings long-records flow flow-plot differential clean
 .DELETE_ON_ERROR:
 
 all: convert plots
@@ -139,6 +140,11 @@ test: pytest signoff
 # slow and fast corners, two runs at once. A ring that stops fails the run.
 overload: deps layout
 	$(SIGNOFF) sim $(OVERLOAD) overload -j 2 --out build/overload
+
+# The input's settling after en in the three ramp orders, at the three
+# corners at once. The datasheet's power-up section quotes it.
+power-up: deps layout
+	$(SIGNOFF) sim $(POWER_UP) settle -j 3 --out build/power_up
 
 # Each block's shortest bench once at every crossing, four runs at once. The
 # report is written even when a run fails, and make then fails after it.
