@@ -46,7 +46,7 @@ The analog top netlist (cells/liaripple.spice, subcircuit liaripple) has the por
      - enable, high for conversion
    * - ph0 to ph15
      - output
-     - sampler decisions, settled 1.5 ns after the rising edge of clk
+     - sampler decisions, settled 1.5 ns after the rising edge of clk for 1 mV of overdrive or more
    * - vdda, vssa
      - supply
      - quiet 1.2 V analog supply and its ground
@@ -133,14 +133,20 @@ The transistor benches feed the clock through 50 Ohm with 50 ps edges and carry 
 4 Power-up and timing
 =====================
 
-en must stay low until both supplies have settled and for 30 ns after, so that the input network's settle divider
-brings vg to vb before the gate is released. While en is low the settle divider draws 0.75 mA from vdda. The ring
-runs at full swing within 100 ns of the end of the supply ramp (section 6). rst_n is released after the clock runs,
-and valid rises at the sixth rising edge of clk after that.
+en must stay low until both supplies have settled and for 30 ns after, so that the settle divider brings vg close to
+vb before the gate is released (4.1 mV at tt and 21.2 mV at slow, the worst of three ramp orders). When en rises, vb
+steps by about 20 mV as the settle legs open (19 to 34 mV over the corners), and vg - vb then settles with R_b C_in,
+so the conversion figures hold from 110 us after en. vg - vb stays within 1 mV from 48 us after en at tt, 106 us at
+slow and 33 us at fast (``make power-up`` at commit aea719c, schematic input network loaded by the drawn
+transconductor, the bias tree and the ring's masters). While en is low the settle divider draws 0.75 mA from vdda.
+The ring runs at full swing within 100 ns of the end of the supply ramp (section 6). rst_n is released after the
+clock runs, and valid rises at the sixth rising edge of clk after that.
 
-A word sampled at rising edge n is captured at the falling edge that follows, registered again at edge n+1,
-decoded at edge n+2, and its code and phase appear at edge n+3. The samplers must decide before the falling edge:
-the decision time at 1 mV of overdrive is specified at the slow corner at 105 C (section 6).
+A word sampled at rising edge n is captured at the falling edge that follows, registered again at edge n+1, decoded
+at edge n+2, and its code and phase appear at edge n+3. The samplers must decide before the falling edge: the
+decision time at 1 mV of overdrive is specified at the slow corner at 105 C (section 6). A sampler nearer
+metastability can settle later, after the falling edge at the slow corner, and its output can change twice, so the
+word captured on that clock can be wrong or rejected.
 
 5 Power
 =======

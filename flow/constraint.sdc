@@ -24,9 +24,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The samplers' SR latches are settled 1.5 ns after the rising edge, and the
-# word register takes them at the falling edge. The earliest change follows
-# the fastest decision.
+# The samplers' SR latches are settled 1.5 ns after the rising edge for 1 mV
+# of overdrive or more, and the word register takes them at the falling
+# edge. The earliest change follows the fastest decision.
 set_input_delay -clock clk -max 1.5 [get_ports {ph[*]}]
 set_input_delay -clock clk -min 0.2 [get_ports {ph[*]}]
 

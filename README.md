@@ -118,11 +118,10 @@ started only when the startup and tuning runs of the second wave freed their cor
 
 ![Shaped code spectrum at tt](doc/plots/spectrum_tt.png)
 
-en must stay low until 30 ns after both supplies have settled, so that the input's settle divider brings vg to vb
-before the gate is released (vg - vb of 3 mV after 30 ns in a schematic transient of the input network at tt, see
-doc/notes/input-settle-divider.md), and the start-up figures above use that sequence. While en is low the settle
-divider draws 0.75 mA from vdda (its design current, from the same note). The logic's valid output rises at the sixth
-rising edge of clk after rst_n is released (RTL in Icarus, tests/test_logic.py, run by CI).
+en must stay low until 30 ns after both supplies have settled, and the start-up figures above use that sequence.
+When en rises, vg - vb settles with R_b C_in, so the conversion figures hold from 110 us after en; section 4 of
+doc/datasheet.rst gives the sequence and its figures. The logic's valid output rises at the sixth rising edge of clk
+after rst_n is released (RTL in Icarus, tests/test_logic.py, run by CI).
 
 ## 2 Revision: two matched rings, beside the product
 
@@ -207,8 +206,10 @@ layout/ and the kit's PCells, and `make layout-plot` renews the layout pictures.
 packages they import (numpy, scipy, matplotlib, pytest, and gdstk for the layout's Python) where they are missing.
 CI runs `bash .ci/run`, which calls `make test`.
 
-Four runs stay outside CI, each with its own configuration under benches/. `make overload` holds the ring at zero
+Five runs stay outside CI, each with its own configuration under benches/. `make overload` holds the ring at zero
 control current for 20 us with five mismatch seeds at the slow and fast corners (the keepers' overload case, DR9).
+`make power-up` simulates the input network's settling after en in three ramp orders at the three corners
+(datasheet section 4).
 `make crossings` runs each block's shortest bench at the five crossings of the specification's ranges and writes
 doc/crossings.rst. `make long-records` runs the model over 4096 clocks at each corner (SNDR against amplitude up to
 and past full scale, and a held full-scale droop on either side) and writes doc/long_records.rst and its plots.
