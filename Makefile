@@ -229,3 +229,16 @@ differential-report: deps
 differential:
 	$(MAKE) differential-all
 	$(MAKE) differential-report DIFF_PARTS=all
+
+# ------------------------------------------------------------------------------
+# Start states, outside CI
+# ------------------------------------------------------------------------------
+
+# The converter from four ring start states at tt and at ss, 1.14 V, 105 C,
+# each record held to its row. The run's table is in build/signoff.
+STATES := benches/start_states.toml
+STATES_JOBS ?= 8
+
+.PHONY: start-states
+start-states: deps cosim layout
+	$(SIGNOFF) run $(STATES) -j $(STATES_JOBS)
