@@ -23,13 +23,13 @@ rail_tone_mv = 30
 """
 
 
-def stand_in(folder, log=DECK_LOG, status=0):
+def stand_in(folder, log=DECK_LOG, status=0, case=CASE):
     """A folder holding an ngspice that leaves the deck's outputs behind."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "log.txt").write_text(log)
     script = folder / "ngspice"
     script.write_text(f"""#!/bin/sh
-cp {CASE} phase.txt
+cp {case} phase.txt
 echo "rail_tone_mv = 30" > rail_tone.txt
 cat {folder / "log.txt"}
 exit {status}

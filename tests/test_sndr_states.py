@@ -45,8 +45,9 @@ def test_sndr_deck_is_rewritten():
     text = sndr_states.states_deck(original, 2)
     assert ".ic v(xdut.p0)={vdd} v(xdut.p1)={vdd} v(xdut.p2)=0" in text
     assert "v(xdut.p9)=0 v(xdut.p10)={vdd}" in text and "v(xdut.p15)={vdd}\n" in text
-    assert "\ntran 10p 1500n\n" in text and "\n.options reltol=1e-4\n" in text
+    assert "\ntran 10p 1540n\n" in text and "\n.options reltol=1e-4\n" in text
     assert "tran 20p" not in text and "reltol=1e-3" not in text
+    assert "\nrref " not in text and "\niref     ref_src  iref  10u\n" in text
     assert len(text.splitlines()) == len(original.splitlines())
 
 
@@ -55,6 +56,7 @@ def test_sndr_deck_is_rewritten():
     (lambda text: text + "\n.ic v(xdut.p1)=0\n", "initial-condition"),
     (lambda text: text.replace("tran 20p", "* tran 20p"), "transient"),
     (lambda text: text.replace(".options reltol", "* .options reltol"), "reltol"),
+    (lambda text: text.replace("\nrref ", "\n* rref "), "reference resistors"),
 ])
 def test_deck_without_its_lines_fails(edit, what):
     with pytest.raises(sndr_states.StatesError, match=what):
@@ -69,11 +71,42 @@ def test_missing_or_garbled_start_fails(value, message):
 
 
 # ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+LONG  = ROOT / "tests" / "cases" / "sndr" / "long" / "phase.txt"
+SHORT = ROOT / "tests" / "cases" / "sndr" / "on_bin" / "phase.txt"
+
+
+def test_each_record_is_measured_from_its_own_start():
+    found = sndr_states.record_figures(LONG, 30.0)
+    assert found["record_start_ns_r200"] == pytest.approx(200.035)
+    assert found["record_start_ns_r250"] == pytest.approx(250.035)
+    for start in (200, 250):
+        alone = sndr.measure(LONG, 30.0, start_ps=start * 1000)
+        assert found[f"sndr_db_r{start}"] == alone["sndr_db"]
+        assert found[f"gain_counts_per_mv_r{start}"] == pytest.approx(0.1, rel=0.01)
+    # the ideal quantiser's two records differ, so each is its own draw
+    assert found["sndr_db_r200"] != found["sndr_db_r250"]
+
+
+def test_starts_are_read_in_either_order():
+    forward = sndr_states.record_figures(LONG, 30.0, starts=(200, 250))
+    backward = sndr_states.record_figures(LONG, 30.0, starts=(250, 200))
+    assert forward == backward
+
+
+def test_record_that_runs_past_the_end_fails():
+    with pytest.raises(sndr.SndrError, match="records after 250"):
+        sndr_states.record_figures(SHORT, 30.0)
+
+
+# ------------------------------------------------------------------------------
 # Run on a stand-in simulator
 # ------------------------------------------------------------------------------
 
 def run_states(tmp_path, start, **deck):
-    simulator = stand_in(tmp_path / "bin", **deck)
+    simulator = stand_in(tmp_path / "bin", case=LONG, **deck)
     environ = dict(os.environ, PYTHONPATH=f"{ROOT / 'python'}", SIGNOFF_START=start,
                    PATH=f"{simulator}{os.pathsep}{os.environ['PATH']}", **environment(tmp_path, ""))
     return subprocess.run([sys.executable, "-m", "liaripple.sndr_states"], env=environ, cwd=ROOT,
@@ -84,8 +117,9 @@ def test_run_prints_the_record_figures(tmp_path):
     result = run_states(tmp_path, "4")
     assert result.returncode == 0, result.stderr
     found = printed(result.stdout)
-    assert set(found) == {"vdd_current", "vdd_level", "power_mw", "rail_tone_mv", *sndr.PRINTED}
-    assert found["gain_counts_per_mv"] == pytest.approx(0.1, rel=0.01)
+    records = {f"{name}_r{start}" for name in sndr.PRINTED for start in (200, 250)}
+    assert set(found) == {"vdd_current", "vdd_level", "power_mw", "rail_tone_mv", *records}
+    assert found["gain_counts_per_mv_r250"] == pytest.approx(0.1, rel=0.01)
     deck = (tmp_path / "run" / "run.sp").read_text()
     assert "v(xdut.p4)=0" in deck and "v(xdut.p3)={vdd}" in deck and "tran 10p" in deck
 

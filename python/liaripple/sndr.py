@@ -203,9 +203,9 @@ def read_rail_tone(folder):
 # Measurement
 # ------------------------------------------------------------------------------
 
-def measure(path, rail_tone_mv):
+def measure(path, rail_tone_mv, start_ps=START_PS):
     record = read_record(path)
-    first = select_window(record)
+    first = select_window(record, start_ps=start_ps)
     check_toggles(record["word"][:first])
     window = slice(first, first + LENGTH)
     absolute = unwrap(record["phase"][window], record["code"][window])

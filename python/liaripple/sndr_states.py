@@ -17,6 +17,11 @@ PHASES = 16
 STEP_BOUND = "10p"
 RELTOL     = "1e-4"
 
+# Each run is read as one record from each of these starts, every one held
+# to its row; the run goes on to the end of the last.
+RECORD_STARTS_NS = (200, 250)
+STOP             = "1540n"
+
 
 class StatesError(sndr.SndrError):
     pass
@@ -40,12 +45,23 @@ def replace_once(text, pattern, replacement, what):
 
 def states_deck(text, start):
     """The sndr deck with every phase set from the start state, the step
-    bound and reltol above."""
+    bound and reltol above, the run long enough for the last record, and the
+    reference the specification's 10 uA alone: the resistor beside the
+    source, which adds current at the operating point, is left out."""
     values = " ".join(f"v(xdut.{node})={value}" for node, value in start_state(start).items())
     text = replace_once(text, r"^\.ic .*$", lambda _: f".ic {values}", "initial-condition lines")
     text = replace_once(text, r"^\.options reltol=\S+[ \t]*$", f".options reltol={RELTOL}", "reltol options")
-    return replace_once(text, r"^tran \S+ (\S+)[ \t]*$", lambda match: f"tran {STEP_BOUND} {match.group(1)}",
-                        "transient lines")
+    text = replace_once(text, r"^rref .*$", "* rref left out: iref is 10 uA exactly", "reference resistors")
+    return replace_once(text, r"^tran \S+ \S+[ \t]*$", f"tran {STEP_BOUND} {STOP}", "transient lines")
+
+
+def record_figures(path, rail_tone_mv, starts=RECORD_STARTS_NS):
+    """The figures of each record, named with its start in ns."""
+    found = {}
+    for start in starts:
+        figures = sndr.measure(path, rail_tone_mv, start_ps=start * 1000)
+        found |= {f"{name}_r{start}": figures[name] for name in sndr.PRINTED}
+    return found
 
 
 def start_of(environ):
@@ -68,14 +84,15 @@ def main(environ=os.environ):
         model_bench.write_deck(folder, deck, header, netlist, model_bench.spice_options())
         model_bench.finish_deck(model_bench.start_deck(folder), folder)
         printed = deck_figures(folder)
-        figures = sndr.measure(folder / sndr.RECORD, sndr.read_rail_tone(folder))
+        figures = record_figures(folder / sndr.RECORD, sndr.read_rail_tone(folder))
     except model_bench.FAILURES as failure:
         print(f"sndr_states: {failure}", file=sys.stderr)
         return 1
 
     for name, value in printed.items():
         print(f"{name} = {value}")
-    sndr.print_figures(figures)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

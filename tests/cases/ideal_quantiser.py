@@ -14,6 +14,7 @@ CLOCK_PS     = 5000
 OFFSET_PS    = 35
 FIRST_PS     = 10_000
 CLOCKS       = 300
+LONG_CLOCKS  = 320
 CENTRE_HZ    = 80e6
 KVCO_HZ_V    = -1.25e9
 TONE_HZ      = 200e6 * 3 / 256
@@ -87,6 +88,7 @@ def cases():
     window = next(i for i, row in enumerate(on_bin) if row[0] >= 200_000)
     found = {
         "on_bin": format_rows(on_bin),
+        "long": format_rows(record_rows(clocks=LONG_CLOCKS)),
         "off_bin": format_rows(record_rows(tone=OFF_BIN_HZ)),
         "rejected": format_rows(record_rows(rejected=(window + 40, window + 41, window + 150))),
         "short": format_rows(on_bin[:window + 250]),
