@@ -88,12 +88,12 @@ xwc    ictl   0 cparasitic c=10f
 xwf    ifloor 0 cparasitic c=10f
 
 * Newton's start for the operating point: the bias nodes near their tt
-* levels and the ring in the state that its start kick holds (p0 to p7 low).
-* Without it the operating point with the bias tree's bleed failed at tt and
-* at ff, 1.26 V, -40 C after gmin and source stepping.
+* levels. Without it the operating point with the bias tree's bleed failed at
+* tt and at ff, 1.26 V, -40 C after gmin and source stepping; with the ring's
+* phases set as well, dynamic gmin stepping failed at tt and every stepping at
+* slow. With the bias nodes alone, dynamic gmin stepping completes at tt, slow
+* and fast.
 .nodeset v(ictl)=0.38 v(isum)=0.6 v(vcas)=0.15 v(xgm.nd)=0.56 v(xbias.bd)=0.35
-.nodeset v(p0)=0 v(p1)=0 v(p2)=0 v(p3)=0 v(p4)=0 v(p5)=0 v(p6)=0 v(p7)=0
-+        v(p8)={vdd} v(p9)={vdd} v(p10)={vdd} v(p11)={vdd} v(p12)={vdd} v(p13)={vdd} v(p14)={vdd} v(p15)={vdd}
 
 xbank  p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 clk
 +      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 sampler_bank
