@@ -45,7 +45,7 @@ def test_sndr_deck_is_rewritten():
     text = sndr_states.states_deck(original, 2)
     assert ".ic v(xdut.p0)={vdd} v(xdut.p1)={vdd} v(xdut.p2)=0" in text
     assert "v(xdut.p9)=0 v(xdut.p10)={vdd}" in text and "v(xdut.p15)={vdd}\n" in text
-    assert "\ntran 10p 1540n\n" in text and "\n.options reltol=1e-4\n" in text
+    assert "\ntran 10p 1560n\n" in text and "\n.options reltol=1e-4\n" in text
     assert "tran 20p" not in text and "reltol=1e-3" not in text
     assert "\nrref " not in text and "\niref     ref_src  iref  10u\n" in text
     assert len(text.splitlines()) == len(original.splitlines())

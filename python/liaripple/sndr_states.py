@@ -18,9 +18,12 @@ STEP_BOUND = "10p"
 RELTOL     = "1e-4"
 
 # Each run is read as one record from each of these starts, every one held
-# to its row; the run goes on to the end of the last.
+# to its row. The record stamps a word with its sampling edge and the logic
+# writes it later: a run to 1540 ns wrote its last word for the edge at
+# 1522.5 ns, one short of the record from 250 ns, so the run goes on to
+# 1560 ns.
 RECORD_STARTS_NS = (200, 250)
-STOP             = "1540n"
+STOP             = "1560n"
 
 
 class StatesError(sndr.SndrError):
