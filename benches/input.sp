@@ -32,7 +32,7 @@ xwb      vb  0  cparasitic  c=5f
 vref     iref_src  0  {vdd}
 iref     iref_src  iref  10u
 rref     iref_src  iref  10meg
-xbias    iref  isum  vcas  ictl  ifloor  vdda  0  bias_tree
+xbias    iref  isum  vcas  ifloor  vdda  0  bias_tree
 xmaster  ictl  ifloor  vp  vdda  0  ring_bias
 xwc      ictl  0  cparasitic  c=5f
 

@@ -21,7 +21,7 @@ xainput  a_rail  a_vg  a_vb  a_en  vdda  0  ripple_input
 xagm     a_vg  a_vb  a_isum  a_vcas  a_out  vdda  0  transconductor
 vagm     a_out  a_ictl  0
 iaref    vdda  a_iref  10u
-xabias   a_iref  a_isum  a_vcas  a_ictl  a_ifloor  vdda  0  bias_tree
+xabias   a_iref  a_isum  a_vcas  a_ifloor  vdda  0  bias_tree
 xamaster a_ictl  a_ifloor  a_vp  vdda  0  ring_bias
 
 * ------------------------------------------------------------------------------
@@ -38,7 +38,7 @@ vcg      c_vg  0  dc {vdd / 4} ac 1
 vcb      c_vb  0  dc {vdd / 4}
 xcgm     c_vg  c_vb  c_isum  c_vcas  c_ictl  vdda  0  transconductor
 icref    vdda  c_iref  10u
-xcbias   c_iref  c_isum  c_vcas  c_ictl  c_ifloor  vdda  0  bias_tree
+xcbias   c_iref  c_isum  c_vcas  c_ifloor  vdda  0  bias_tree
 xcmaster c_ictl  c_ifloor  c_vp  vdda  0  ring_bias
 
 * ------------------------------------------------------------------------------
@@ -57,7 +57,7 @@ xcmaster c_ictl  c_ifloor  c_vp  vdda  0  ring_bias
 * zero-valued probe current gives the node's impedance.
 ieref    vdda  e_iref  10u
 ieac     0  e_ictl  dc 0 ac 1
-xebias   e_iref  e_ictl  e_vcas  e_ictl  e_ifloor  vdda  0  bias_tree
+xebias   e_iref  e_ictl  e_vcas  e_ifloor  vdda  0  bias_tree
 xemaster e_ictl  e_ifloor  e_vp  vdda  0  ring_bias
 vestage  e_ground  0  0
 xestage  vdda  e_ground  e_node  e_node  e_ictl  e_ifloor  e_vp  vdda  e_ground  ring_stage

@@ -28,9 +28,9 @@ ren    esrc  en    1k
 * Ring, floor current only
 * ------------------------------------------------------------------------------
 
-* The bias tree's centre, bleed and bleed sink are tied to vssa with ictl,
-* and its cascode bias sink has no replica to feed it.
-xbias  iref 0 vcas 0 ifloor vdda 0 bias_tree
+* The bias tree's centre output is tied to vssa with ictl, and its cascode
+* bias sink has no replica to feed it.
+xbias  iref 0 vcas ifloor vdda 0 bias_tree
 xring  0 ifloor en p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda 0 ring
 xwf    ifloor 0 cparasitic c=2f
 

@@ -51,7 +51,7 @@ iref    fsrc  iref  10u
 rref    fsrc  iref  10meg
 xinput  rail  vg  vb  en  vdda  0  ripple_input
 xgm     vg  vb  isum  vcas  ictl  vdda  0  transconductor
-xbias   iref  isum  vcas  ictl  ifloor  vdda  0  bias_tree
+xbias   iref  isum  vcas  ifloor  vdda  0  bias_tree
 xmaster ictl  ifloor  vp  vdda  0  ring_bias
 xwg     vg    0  cparasitic  c=5f
 xwb     vb    0  cparasitic  c=5f

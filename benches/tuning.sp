@@ -77,7 +77,7 @@ rck    csrc   clk    50
 
 xinput rail vg vb en vdd_i 0 ripple_input
 xgm    vg vb isum vcas ictl vdd_g 0 transconductor
-xbias  iref isum vcas ictl ifloor vdd_b 0 bias_tree
+xbias  iref isum vcas ifloor vdd_b 0 bias_tree
 xring  ictl ifloor en p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdd_r 0 ring
 
 xwg    vg     0 cparasitic c=5f
@@ -86,14 +86,6 @@ xws    isum   0 cparasitic c=10f
 xwk    vcas   0 cparasitic c=5f
 xwc    ictl   0 cparasitic c=10f
 xwf    ifloor 0 cparasitic c=10f
-
-* Newton's start for the operating point: the bias nodes near their tt
-* levels. Without it the operating point with the bias tree's bleed failed at
-* tt and at ff, 1.26 V, -40 C after gmin and source stepping; with the ring's
-* phases set as well, dynamic gmin stepping failed at tt and every stepping at
-* slow. With the bias nodes alone, dynamic gmin stepping completes at tt, slow
-* and fast.
-.nodeset v(ictl)=0.38 v(isum)=0.6 v(vcas)=0.15 v(xgm.nd)=0.56 v(xbias.bd)=0.35
 
 xbank  p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 clk
 +      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 vdda 0 sampler_bank

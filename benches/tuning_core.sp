@@ -8,7 +8,7 @@
 * replaced by what the bench gives it. The gate follows the rail's staircase
 * one to one about vb = vdda/4, a little more than the input network passes
 * (C_in/(C_in + C_gate), at least 0.96; liaripple architecture, section 3.1).
-* The bias tree's four outputs are ideal sources at 1.1 uA a unit, its
+* The bias tree's three outputs are ideal sources at 1.1 uA a unit, its
 * current at the fast corner, where this row binds: in the converter's tuning
 * bench the tree drew 30.68 uA there against 28 uA nominal, because its
 * mirrors' drains sit higher than their diodes. Each phase drives one phase
@@ -68,13 +68,12 @@ evb    vb     0      vdda     0        0.25
 evg    vg     vb     rail_src rail_dc  1
 
 * ------------------------------------------------------------------------------
-* Bias tree's outputs, 62 units in, 40 out, one and three at 1.1 uA
+* Bias tree's outputs, 20 units, one and two at 1.1 uA
 * ------------------------------------------------------------------------------
 
-icen   vdd_b  isum   68.2u
-isnk   ictl   0      44u
+icen   vdd_b  isum   22u
 iflr   vdd_b  ifloor 1.1u
-icas   vcas   0      3.3u
+icas   vcas   0      2.2u
 
 ven    esrc   0      pwl(0 0 5n 0 5.2n {vdd})
 ren    esrc   en     1k

@@ -17,7 +17,7 @@ xgm     vg  vb  isum  vcas  ictl  vdda  vssa  transconductor
 * Bias and ring
 * ------------------------------------------------------------------------------
 
-xbias   iref  isum  vcas  ictl  ifloor  vdda  vssa  bias_tree
+xbias   iref  isum  vcas  ifloor  vdda  vssa  bias_tree
 xring   ictl  ifloor  en
 +       p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 +       vdda  vssa  ring

@@ -45,25 +45,24 @@ xKF kn vnf vssa vssa sg13_lv_nmos w=0.61u l=0.26u
 * its gm charges the slaves' gates within a nanosecond. A master at a quarter
 * of that current lagged by 5 to 15 ns, and because its gm follows the signal
 * the lag turned into HD2 of -30 dBc at the test tone.
-xMC ictl   ictl   smc  vssa sg13_lv_nmos w=6.4u l=0.26u  $ as wide as a slave, 3.9 uA/um at the centre current
+xMC ictl   ictl   smc  vssa sg13_lv_nmos w=6u   l=0.26u  $ 4.4 uA/um at the centre current
 
-* The master alone is degenerated, so the slaves' current grows faster than
-* ictl. That expansion offsets the ring's own compression, which grows where
-* the switching devices are weak. The degeneration is a triode NMOS, whose
-* resistance follows the switches' strength over process and temperature as
-* the compression does.
-xRMC smc  vdda   vssa vssa sg13_lv_nmos w=4.3u l=0.26u   $ 240 Ohm at tt, 350 at ss 105 C, 180 at ff -40 C
-xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=0.26u  $ floor master at 1.1 uA
+* The master alone is degenerated, so the slaves' current grows a little
+* faster than ictl. That expansion offsets the ring's own compression (a fixed
+* part of about 1.2 ns in every period) within 0.2 per volt of k2/k1 at every
+* corner, and it needs no term of the transconductor to balance it.
+xRMC smc  vssa   vssa rppd w=4u l=2.3u b=0               $ 150 Ohm, 4 mV at the centre current
+xMF ifloor ifloor vssa vssa sg13_lv_nmos w=0.5u l=0.26u  $ same density as the control master at 1.1 uA
 
 * PMOS copy of the total starving current
 * The copy's drain (vp) falls while ictl rises with the current, so xYC
 * compresses against the master (+0.9/V of k2/k1 in its current at tt). The
-* copy keeps the slaves' length, because a longer copy at equal current
-* tracked worse. Instead the copy diode is degenerated, which expands the
-* slaves' current by about as much.
+* copy's geometry stays that of the master, because a longer copy at equal
+* current tracked worse. Instead the copy diode is degenerated, which expands
+* the slaves' current by about as much.
 xCC vp vp     scc vdda sg13_lv_pmos w=6u   l=0.26u    $ 48 uA, vp diode gm close to the slaves' current
 xRCC vdda scc vssa rppd w=1u l=2.57u b=0              $ 667 Ohm, the first cut's 1 kOhm at 1.5x the current
-xYC vp ictl   vssa vssa sg13_lv_nmos w=6u   l=0.26u    $ 0.94x a slave
+xYC vp ictl   vssa vssa sg13_lv_nmos w=6u   l=0.26u    $ same as the master
 xYF vp ifloor vssa vssa sg13_lv_nmos w=3u   l=0.26u    $ 6x the floor master
 .ends ring_bias
 

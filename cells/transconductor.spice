@@ -33,13 +33,13 @@ xRO rm vssa vssa rppd w=1u l=4.4u b=0
 * ------------------------------------------------------------------------------
 
 * The common-gate device holds isum at vcas plus its own Vsg, and the replica
-* diode sets vcas one Vsg below nd. The bias tree runs the replica at about
-* half of xPC's current density, so isum sits 40 to 60 mV above nd and the
-* mirror's output stays in saturation at every corner. The replica's current
-* (3 uA from the bias tree) leaves nd, so the mirror subtracts that much less
-* and it joins the centre current. Both bodies are tied to their sources to
-* keep the body effect out of the match.
-xPC ictl vcas isum isum sg13_lv_pmos w=48u l=0.26u ng=12  $ 65 uA with the bias tree's bleed, 1.35 uA/um
-xPV vcas vcas nd   nd   sg13_lv_pmos w=4u  l=0.26u ng=1   $ one finger of xPC at 3 uA
+* diode sets vcas one Vsg below nd at the same current density, so isum sits
+* at nd. Main and dummy, mirror input and output, then see equal drains at
+* every corner and the output offset stays below 2% of the centre current.
+* The replica's current (2 uA from the bias tree) leaves nd, so the mirror
+* subtracts that much less and it joins the centre current. Both bodies are
+* tied to their sources to keep the body effect out of the match.
+xPC ictl vcas isum isum sg13_lv_pmos w=48u l=0.26u ng=12  $ 22 uA, 0.46 uA/um, weak inversion
+xPV vcas vcas nd   nd   sg13_lv_pmos w=4u  l=0.26u ng=1   $ one finger of xPC at 2 uA
 
 .ends transconductor

@@ -177,12 +177,6 @@ that covers it now. A fault whose cover is not built yet says so and stands in s
        decks, over the bound by 112 s (signoff/pending, sndr_runtime). Since then the sndr bench makes the model
        comparison from its own record, so the model bench runs no SNDR deck; the block decks run beside the SNDR
        deck, and the planted model fault runs a short test instead of the bench.
-   * - DR31
-     - Single 20 ps records hid a tt record at 42.80 dB: the summing node's lag and the master's rppd
-       degeneration left HD2 near -46 dBc.
-     - high
-     - 40 uA bleed through the common-gate device, triode master degeneration.
-     - ``make start-states``.
 
 2 Review of the revision
 ========================

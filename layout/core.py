@@ -449,8 +449,8 @@ def stage():
 
 def bias():
     nrow = [
-        (nmos("6.4u", "0.26u"), "ictl", "ictl", "smc"),
-        (nmos("4.3u", "0.26u"), "smc", "vdda", "vssa"),
+        (nmos("6u", "0.26u"), "ictl", "ictl", "smc"),
+        (device("rppd", w="4u", l="2.3u", b="0"), "smc", "vssa"),
         (nmos("0.5u", "0.26u"), "ifloor", "ifloor", "vssa"),
         (nmos("6u", "0.26u"), "vp", "ictl", "vssa"),
         (nmos("3u", "0.26u"), "vp", "ifloor", "vssa"),
@@ -460,7 +460,7 @@ def bias():
         (pmos("6u", "0.26u"), "vp", "vp", "scc"),
     ]
     orders = {
-        "ng":  ["ictl", "ifloor", "scc", "vssa", "vdda"],
+        "ng":  ["ictl", "ifloor", "scc", "vssa"],
         "nsd": ["smc", "ictl", "ifloor", "vp", "vdda", "vssa"],
         "psd": ["vp", "scc", "vdda"],
         "pg":  ["vp"],

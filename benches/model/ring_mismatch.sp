@@ -20,11 +20,6 @@ rflr   vdda   ifloor 10meg
 ven    esrc   0      pwl(0 0 2n 0 3n {vdd})
 ren    esrc   en     1k
 
-* Newton's start for the masters' diodes: with the triode degeneration of
-* the control master, the operating point of the mismatch draw at the slow
-* corner failed from zero.
-.nodeset v(ictl)=0.45 v(ifloor)=0.35
-
 xring  ictl ifloor en p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda 0 ring
 
 xb0    p0   b0   vdda 0 sampler_inverter

@@ -46,7 +46,7 @@ ren    esrc   en     1k
 
 xinput rail vg vb en vdda 0 ripple_input
 xgm    vg vb isum vcas ictl vdda 0 transconductor
-xbias  iref isum vcas ictl ifloor vdda 0 bias_tree
+xbias  iref isum vcas ifloor vdda 0 bias_tree
 * Started from the operating point with en high, as the SNDR deck is, so
 * that the gate sits at the converter's own DC point. With en rising after
 * the operating point, the input network's switch left the gate 18 mV low,

@@ -67,7 +67,7 @@ def deck(root, corner, iref_ua, cell="ring", path="cells/ring.spice", wire_ff=2,
         bias = f"""irf fsrc iref {iref_ua}u
 rrf fsrc iref 100meg"""
         tree = f".include {root}/cells/bias_tree.spice\n"
-        feed = "xbias iref ictl vcas ictl ifloor vdda 0 bias_tree\n"
+        feed = "xbias iref ictl ifloor vdda 0 bias_tree\n"
         stop = TSTOP
     else:
         # The nodesets keep the operating point off the weak-inversion

@@ -18,11 +18,11 @@ The lag follows the current that the signal modulates. A small-signal run with a
 
 The static part is a balance of the ring's compression against the expansion of the master's degeneration and of the summing node itself, and these follow the corners differently: the rppd degeneration's expansion falls as the temperature rises, while the ring's compression grows where its switching devices are weak, which is worst at ss and 105 C.
 
-## 3 Fix
+## 3 Attempt taken to CI and reverted: a bleed through the common-gate device
 
-The bias tree now sends a bleed of 40 uA into isum and takes it out of ictl, so the common-gate device carries 65 uA and the summing node's lag falls and moves less with the signal. The sink is fed from the same PMOS units as the source through a 1:1 mirror. The master's degeneration is a triode NMOS (4.3 um by 0.26 um, gate at vdda, 240 Ohm at tt), whose resistance follows the strength of the ring's switches over process and temperature, as the compression does. The master is as wide as a slave (6.4 um), which takes back the gain that the stronger degeneration adds, and the centre is 22 units. The replica diode of the common-gate device runs at 3 uA, about half of the common-gate device's density, so isum sits 40 to 60 mV above the mirror's diode.
+This circuit was committed (commit 04b9aa1, with Newton's starts for two decks in commits c9dfa13 and 05b7ef4) and reverted, so the cells are those of commit b35a16c. The bias tree sent a bleed of 40 uA into isum and takes it out of ictl, so the common-gate device carried 65 uA and the summing node's lag fell and moved less with the signal. The sink was fed from the same PMOS units as the source through a 1:1 mirror. The master's degeneration was a triode NMOS (4.3 um by 0.26 um, gate at vdda, 240 Ohm at tt), whose resistance follows the strength of the ring's switches over process and temperature, as the compression does. The master was as wide as a slave (6.4 um), which takes back the gain that the stronger degeneration adds, and the centre was 22 units. The replica diode of the common-gate device ran at 3 uA, about half of the common-gate device's density, so isum sat 40 to 60 mV above the mirror's diode.
 
-The model's tuning deck gave the figures in the table for this circuit (scratch configuration, extracted core; the sink was then fed through a 1:8 mirror, at the same current densities as the 1:1 mirror of the cell).
+The model's tuning deck gave the figures in the table for the attempt (scratch configuration, extracted core; the sink was then fed through a 1:8 mirror, at the same current densities as the 1:1 mirror of the cell).
 
 | Corner | f0 (MHz) | k1 (GHz/V) | k2/k1 (1/V) | static HD2 (dBc) | lag HD2 (dBc) | total (dBc) |
 |---|---|---|---|---|---|---|
@@ -31,7 +31,9 @@ The model's tuning deck gave the figures in the table for this circuit (scratch 
 | slow | 84.3 | 0.705 | -0.046 | -63.3 | -57.9 | -56.8 |
 | fast | 95.1 | 0.932 | -0.063 | -60.6 | -57.2 | -55.5 |
 
-## 4 Attempts on the way
+The replica's lower density cost the subtraction's offset. With isum above nd, the main device runs at a smaller Vsd than the dummy and the mirror's output at a larger Vds than its diode. The offset (main less mirror less the replica's current, gate at vb, ictl held at 0.38 V; operating point of the schematic transconductor and bias tree, scratch deck) is -1.81 uA at tt, -1.50 at slow, -2.27 at fast, -1.98 at ss, 1.14 V, 105 C and -1.74 at ff, 1.26 V, -40 C, 6.4% to 9.5% of the ring's current, against -0.37 to +0.08 uA for the circuit of commit b35a16c. That is over the architecture's bound of 5% of the centre current (section 3.2). The centre of 22 units was trimmed with the offset in place, and the ring's current at zero input spanned 22.9 to 24.6 uA over the five corners against 21.5 to 25.1 uA before.
+
+## 4 Attempts on the way to it
 
 Each attempt ran the model's tuning deck on a scratch copy of the cells (extracted core). Figures are k2/k1 in 1/V and the total HD2 in dBc.
 
@@ -44,4 +46,29 @@ Each attempt ran the model's tuning deck on a scratch copy of the cells (extract
 
 The bleed alone cut the lag's HD2 by 9 to 14 dB, but the summing node's logarithmic swing, working against the transconductor's output conductance, had been an expansive term (strongest at fast), and the bleed shrank it. A resistor from isum to the mirror's diode, meant to restore that term, moved the centre to 33 MHz, because the mirror copies the resistor's current back into isum. With isum held at the mirror's diode, the fast corner turned expansive. The sink's first feed, a diode at an eighth of its current, raised the noise estimate to 119.5, 120.4 and 122.4 uV at tt, slow and fast; the 1:1 mirror gives 92.6, 92.6 and 96.1 uV (`signoff sim signoff/liaripple.toml noise`).
 
-The tuning bench's operating point, which starts with en low, failed at tt and at ff, 1.26 V, -40 C after gmin and source stepping with the new bias tree. The deck now gives Newton a start (nodesets on the bias nodes and on the ring's held state).
+The tuning bench's operating point, which starts with en low, failed at tt and at ff, 1.26 V, -40 C after gmin and source stepping with the bleed; the attempt gave the deck nodesets (section 6).
+
+## 5 Start-state runs
+
+The start-state bench was then changed to take iref at 10 uA alone and to read each run from 200 and 250 ns (commit fba7aa2), and it was run on the circuit of section 3 (extracted core, 10 ps bound, reltol 1e-4). That run did not complete. A run to 1540 ns writes its last word for the edge at 1522.5 ns, so the one run that ended (ss, 1.14 V, 105 C, p6 to p13 low) failed the record from 250 ns and printed no figure; the bench now runs to 1560 ns (commit f28106e). The other seven runs were stopped by a mistaken kill of the wrong process, between 1162 and 1518 ns. The figures below are read with the project's measure (sndr.measure) from the records that the runs wrote, for every 256-clock record that they hold whole, with the rail tone taken as its set 30 mV for the gain.
+
+| Corner, phases low at the start | from 100 ns | from 150 ns | from 200 ns | from 245 ns |
+|---|---|---|---|---|
+| tt, p0 to p7 | 49.82 | 49.40 | | |
+| tt, p2 to p9 | | | | |
+| tt, p4 to p11 | 51.42 | 50.91 | 50.27 | |
+| tt, p6 to p13 | 51.10 | 51.94 | | |
+| ss, 1.14 V, 105 C, p0 to p7 | 41.90 | 41.79 | 42.99 | |
+| ss, 1.14 V, 105 C, p2 to p9 | 42.32 | 42.31 | 44.81 | |
+| ss, 1.14 V, 105 C, p4 to p11 | | | | |
+| ss, 1.14 V, 105 C, p6 to p13 | 42.98 | 43.20 | 46.13 | 45.72 |
+
+SNDR in dB; an empty cell is a record that the run did not hold whole. Bin 6 reads -53.4 to -63.9 dBc at tt and -43.5 to -48.1 dBc at ss, 1.14 V, 105 C; the gain is 0.0685 counts/mV at tt and 0.0570 at ss, 1.14 V, 105 C, and no word was rejected. Every record read holds its row (43 dB at tt, 38 dB at ss, 1.14 V, 105 C), but no whole run of the bench was made on that circuit.
+
+The circuit of commit b35a16c ran in the same bench at ss, 1.14 V, 105 C from p2 to p9 low (the run completed; read in the same way): 45.75, 44.98, 45.07 and 46.04 dB from 100, 150, 200 and 245 ns, with bin 6 at -47.2 to -48.8 dBc. With iref at 10 uA alone the bench therefore did not show a miss at that corner for that start state, though the ring's own second harmonic there is 6 dB lower with the bleed (section 3); at this corner the records' bin 6 follows the quantisation pattern as much as the ring's curvature.
+
+## 6 CI run of the attempt, and why it was reverted
+
+`bash .ci/run` on a clean clone of commit 05b7ef4 was stopped after its sndr bench, because the sndr bench at fast failed the model's agreement row: the model's replay of the fast record gave 50.62 dB against the transistors' 48.07 dB, 2.61 dB against the row's 2 dB (the replay found no state that reproduces every sample: 18 samples missed, largest violation 0.009 steps; it was 1.929 dB for the circuit of commit ad13fca). In the same run the attempt gave 47.30, 48.34 and 48.07 dB at tt, slow and fast (43.12, 43.24 and 44.77 before), 43.41 to 51.77 dB over the five mismatch seeds, 0.0685, 0.0555 and 0.0730 counts/mV, 1.023 mW at tt (0.918 before, limit 1.2), and bin 6 at -56.1, -50.5 and -54.1 dBc. The other benches of that run were stopped before they ended. A row that was met must stay met, so the attempt was reverted whole. Taking it again needs the model's replay at fast within 2 dB, and a Newton start for the tuning bench at ff, 1.26 V, -40 C: with the nodesets of commit 05b7ef4 its operating point there came only from a transient start, and with the phases set as well (commit 04b9aa1) after a failed dynamic gmin stepping, where its record gave 14.21 steps at -80 mV (15.09 before).
+
+An earlier CI run of commit 04b9aa1 stopped on the slow corner's ring mismatch deck, whose operating point with the triode degeneration failed from zero for the sign-off's seed 7 (commit c9dfa13 gave it a nodeset).
