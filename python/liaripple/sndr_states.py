@@ -20,10 +20,11 @@ RELTOL     = "1e-4"
 # Each run is read as one record from each of these starts, every one held
 # to its row. The record stamps a word with its sampling edge and the logic
 # writes it later: a run to 1540 ns wrote its last word for the edge at
-# 1522.5 ns, one short of the record from 250 ns, so the run goes on to
-# 1560 ns.
+# 1522.5 ns, one short of the record from 250 ns, so the run goes on 30 ns
+# past the last record's length.
 RECORD_STARTS_NS = (200, 250)
-STOP             = "1560n"
+WRITE_LAG_NS     = 30
+STOP             = f"{max(RECORD_STARTS_NS) + sndr.LENGTH * sndr.CLOCK_PS // 1000 + WRITE_LAG_NS}n"
 
 
 class StatesError(sndr.SndrError):
