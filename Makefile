@@ -234,10 +234,10 @@ differential:
 # Start states, outside CI
 # ------------------------------------------------------------------------------
 
-# The converter from four ring start states at tt and at ss, 1.14 V, 105 C,
-# each record held to its row. The run's table is in build/signoff.
+# The converter in five runs at tt and five at ss, 1.14 V, 105 C, the lowest
+# record of each held to its row. The run's table is in build/signoff.
 STATES := benches/start_states.toml
-STATES_JOBS ?= 8
+STATES_JOBS ?= 10
 
 .PHONY: start-states
 start-states: deps cosim layout

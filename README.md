@@ -207,9 +207,11 @@ packages they import (numpy, scipy, matplotlib, pytest, and gdstk for the layout
 CI runs `bash .ci/run`, which calls `make test`.
 
 Six runs stay outside CI, each with its own configuration under benches/. `make start-states` converts the test
-tone from four ring start states at tt and at ss, 1.14 V, 105 C with a 10 ps step bound, reltol 1e-4 and iref at
-10 uA alone, reads each run as two records (from 200 and 250 ns), and holds every record to the specification's
-43 dB and 38 dB rows (signoff/pending, start_states). `make overload` holds the ring at zero
+tone at tt and at ss, 1.14 V, 105 C with a 10 ps step bound, reltol 1e-4, iref at 10 uA alone and each ph loaded by
+one kit inverter: from four ring start states with the sndr deck's other sources, and once more at each corner with
+vdda through 1 Ohm and the clock's first edge at 1 ns (at tt with the tone starting downwards). It reads each run
+as 31 records, every 5 ns from 100 to 250 ns, and holds the lowest to the specification's 43 dB and 38 dB rows
+(signoff/pending, start_states). `make overload` holds the ring at zero
 control current for 20 us with five mismatch seeds at the slow and fast corners (the keepers' overload case, DR9).
 `make power-up` simulates the input network's settling after en in three ramp orders at the three corners
 (datasheet section 4).
