@@ -72,3 +72,35 @@ The circuit of commit b35a16c ran in the same bench at ss, 1.14 V, 105 C from p2
 `bash .ci/run` on a clean clone of commit 05b7ef4 was stopped after its sndr bench, because the sndr bench at fast failed the model's agreement row: the model's replay of the fast record gave 50.62 dB against the transistors' 48.07 dB, 2.61 dB against the row's 2 dB (the replay found no state that reproduces every sample: 18 samples missed, largest violation 0.009 steps; it was 1.929 dB for the circuit of commit ad13fca). In the same run the attempt gave 47.30, 48.34 and 48.07 dB at tt, slow and fast (43.12, 43.24 and 44.77 before), 43.41 to 51.77 dB over the five mismatch seeds, 0.0685, 0.0555 and 0.0730 counts/mV, 1.023 mW at tt (0.918 before, limit 1.2), and bin 6 at -56.1, -50.5 and -54.1 dBc. The other benches of that run were stopped before they ended. A row that was met must stay met, so the attempt was reverted whole. Taking it again needs the model's replay at fast within 2 dB, and a Newton start for the tuning bench at ff, 1.26 V, -40 C: with the nodesets of commit 05b7ef4 its operating point there came only from a transient start, and with the phases set as well (commit 04b9aa1) after a failed dynamic gmin stepping, where its record gave 14.21 steps at -80 mV (15.09 before).
 
 An earlier CI run of commit 04b9aa1 stopped on the slow corner's ring mismatch deck, whose operating point with the triode degeneration failed from zero for the sign-off's seed 7 (commit c9dfa13 gave it a nodeset).
+
+## 7 Start-state bench with each ph loaded, on the cells as they stand
+
+The bench was changed (commit 19eed2b) to load each ph with one kit sg13g2_inv_1 on a supply of its own, as the logic's input loads it at the top level, to read each run as 31 records every 5 ns from 100 to 250 ns with the lowest held to the row, and to add one case at each corner with vdda through 1 Ohm and the clock's first rising edge at 1 ns (at tt also the tone starting at the rail's mean going down). Before it, the bench's ph were unloaded, vdda went through the sndr deck's 0.5 Ohm and the clock's first edge was at 2.5 ns, and at ss, 1.14 V, 105 C those details drew records 6 to 7 dB above the miss of the same corner under the top level's conditions.
+
+`make start-states` on commit 19eed2b (cells of commit b35a16c, extracted core, 10 ps bound, reltol 1e-4, iref 10 uA alone) ran whole in 6390 s with ten runs on eight cores and ended SIGNOFF FAIL on sndr_typical. Figures read from each run's printed records:
+
+| Corner, phases low at the start, sources | lowest record (dB) | its start | highest (dB) | bin 6 (dBc) |
+|---|---|---|---|---|
+| tt, p0 to p7, deck's | 46.52 | 147.5 ns | 50.18 | -55.3 to -50.1 |
+| tt, p2 to p9, deck's | 45.09 | 187.5 ns | 48.10 | -50.6 to -46.4 |
+| tt, p4 to p11, deck's | 43.16 | 187.5 ns | 44.83 | -46.0 to -44.0 |
+| tt, p6 to p13, deck's | 46.12 | 152.5 ns | 49.76 | -52.3 to -48.2 |
+| tt, p0 to p7, 1 Ohm, edge at 1 ns, tone down | 42.63 | 111.0 ns | 44.17 | -45.0 to -43.4 |
+| ss, 1.14 V, 105 C, p0 to p7, deck's | 42.86 | 172.5 ns | 44.20 | -45.2 to -44.0 |
+| ss, 1.14 V, 105 C, p2 to p9, deck's | 42.86 | 187.5 ns | 44.83 | -47.5 to -45.1 |
+| ss, 1.14 V, 105 C, p4 to p11, deck's | 42.53 | 167.5 ns | 45.03 | -46.5 to -44.3 |
+| ss, 1.14 V, 105 C, p6 to p13, deck's | 44.52 | 187.5 ns | 45.90 | -52.2 to -48.4 |
+| ss, 1.14 V, 105 C, p2 to p9, 1 Ohm, edge at 1 ns | 38.15 | 136.0 ns | 39.32 | -39.5 to -38.6 |
+
+The gain's least record was 0.0720 to 0.0721 counts/mV at tt and 0.0574 to 0.0575 at ss, 1.14 V, 105 C, and no word was rejected. The tt row (43 dB) is missed by the case with the top level's sources, by 0.37 dB. The row at ss, 1.14 V, 105 C (38 dB) holds in every record of this bench, by 0.15 dB at least, so the bench does not show the miss that runs with the same conditions and other small source details read there (37.43 to 38.40 dB); it shows that the row has no margin, and bin 6 at -38.6 to -39.5 dBc is the largest error in band.
+
+## 8 Why the model's replay at fast misses by about 2 dB
+
+The model's replay (model_bench.agreement) fits a start state, a drift and the tone to the transistor record with the tuning harmonics held at the block values, and runs the model from it. Its SNDR differs from the record's where the replayed phase sits on the other side of a step from the record's. The sndr bench at fast was run alone for both circuits (`signoff sim signoff/liaripple.toml sndr --corner fast --samples 0`, the sign-off's deck and views; it gave the same figures as the CI runs, 44.77 and 48.07 dB) and its records read with a scratch script that repeats the replay's linear programme with free harmonic terms.
+
+| Circuit | transistor / replay SNDR (dB) | samples missed | margin, block harmonics (steps) | margin, free HD2 | margin, free HD2 and HD3 | HD3 fitted / block (dBc) |
+|---|---|---|---|---|---|---|
+| commit b35a16c | 44.77 / 46.63 | 14 | -0.0007 | -0.0039 | +0.0111 | -48.1 / -58.7 |
+| bleed attempt (commit 05b7ef4) | 48.07 / 50.62 | 18 | -0.0090 | -0.0005 | +0.0072 | -48.7 / -58.8 |
+
+In both circuits no state reproduces every sample with the block-derived harmonics, and one does once a third harmonic about 10 dB above the block-derived k3 is let free (the fitted values are the centres of the programme's feasible sets, not least-squares estimates). Each missed pair of samples is one phase sample a step off. Nine such single-step errors of random sign, spread over the record, put about -49 dBc into the five noise bins (an estimate from their count and the first difference's gain at bins 1 to 6), which is the size of the SNDR gap. The miss of the model's agreement at fast is therefore not the bleed's own: the model lacks a third-harmonic term that the whole converter has and the tuning deck does not show, and with the lower HD2 of the attempt the same few missed samples weigh more. The next attempt at the control path needs that term found first (the tuning deck's k3 against the converter's record, at fast).
