@@ -95,8 +95,9 @@ def test_deck_without_its_lines_fails(edit, what):
         sndr_states.states_deck(edit(sndr_states.DECK.read_text()), 0, STDCELLS)
 
 
-def test_sources_default_to_the_decks_and_read_the_corners():
-    assert sndr_states.sources_of({}) == {"tone_phase": 0, "vdda_ohm": 0.5, "clock_edge_ns": 2.5}
+def test_sources_are_the_corners_alone():
+    assert sndr_states.sources_of({}) == {}
+    assert sndr_states.sources_of({"SIGNOFF_VDDA_OHM": " "}) == {}
     found = sndr_states.sources_of({"SIGNOFF_TONE_PHASE": "180", "SIGNOFF_VDDA_OHM": "1.0",
                                     "SIGNOFF_CLOCK_EDGE_NS": "1"})
     assert found == {"tone_phase": 180, "vdda_ohm": 1.0, "clock_edge_ns": 1.0}

@@ -33,10 +33,11 @@ STOP             = f"{max(RECORD_STARTS_NS) + sndr.LENGTH * sndr.CLOCK_PS // 100
 LOAD_CELL  = "sg13g2_inv_1"
 STDCELLS   = pathlib.Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-# The deck's own sources, which a corner may change: the tone's phase at
-# t = 0 (0 starts at the rail's mean going up, 180 going down), the resistance
-# in series with vdda, and the time of the clock's first rising edge.
-SOURCES = {"tone_phase": 0, "vdda_ohm": 0.5, "clock_edge_ns": 2.5}
+# The deck's sources that a corner may change: the tone's phase at t = 0
+# (0 starts at the rail's mean going up, 180 going down), the resistance in
+# series with vdda, and the time of the clock's first rising edge. Where the
+# corner gives none, the deck's own stands.
+SOURCES = ("tone_phase", "vdda_ohm", "clock_edge_ns")
 
 
 class StatesError(sndr.SndrError):
@@ -68,26 +69,32 @@ def load_lines(stdcells):
     return "\n".join(lines) + "\n"
 
 
-def states_deck(text, start, stdcells, tone_phase=0, vdda_ohm=0.5, clock_edge_ns=2.5):
+def given(value, own, unit=""):
+    """The corner's value as the deck writes it, or the deck's own."""
+    return own if value is None else f"{value:g}{unit}"
+
+
+def states_deck(text, start, stdcells, tone_phase=None, vdda_ohm=None, clock_edge_ns=None):
     """The sndr deck with every phase set from the start state, the step
     bound and reltol above, the run long enough for the last record, each ph
     loaded, and the reference the specification's 10 uA alone: the resistor
     beside the source, which adds current at the operating point, is left
     out. The tone's phase, vdda's series resistance and the clock's first
-    edge are the corner's."""
-    if tone_phase not in (0, 180):
+    edge are the corner's where it gives them."""
+    if tone_phase not in (None, 0, 180):
         raise StatesError(f"tone phase of {tone_phase} degrees: 0 or 180 expected")
     values = " ".join(f"v(xdut.{node})={value}" for node, value in start_state(start).items())
     sign = "-" if tone_phase == 180 else ""
     text = replace_once(text, r"^\.ic .*$", lambda _: f".ic {values}", "initial-condition lines")
     text = replace_once(text, r"^\.options reltol=\S+[ \t]*$", f".options reltol={RELTOL}", "reltol options")
     text = replace_once(text, r"^rref .*$", "* rref left out: iref is 10 uA exactly", "reference resistors")
-    text = replace_once(text, r"^(rdd\s+vdd_src\s+vdda\s+)\S+[ \t]*$", lambda m: f"{m.group(1)}{vdda_ohm:g}",
-                        "vdda resistors")
+    text = replace_once(text, r"^(rdd\s+vdd_src\s+vdda\s+)(\S+)[ \t]*$",
+                        lambda m: m.group(1) + given(vdda_ohm, m.group(2)), "vdda resistors")
     text = replace_once(text, r"^(vrail\s+rail_src\s+0\s+sin\(\{vrail\} )(\{tone\})",
                         lambda m: f"{m.group(1)}{{{sign}tone}}", "rail tones")
-    text = replace_once(text, r"^(vclk\s+clk_src\s+0\s+pulse\(0 \{vdd\} )\S+",
-                        lambda m: f"{m.group(1)}{clock_edge_ns:g}n", "clock pulses")
+    text = replace_once(text, r"^(vclk\s+clk_src\s+0\s+pulse\(0 \{vdd\} )(\S+)",
+                        lambda m: m.group(1) + given(clock_edge_ns, m.group(2), "n"),
+                        "clock pulses")
     text = replace_once(text, r"^(\.include cells/liaripple\.spice)$",
                         lambda m: load_lines(stdcells) + "\n" + m.group(1), "top-level includes")
     return replace_once(text, r"^tran \S+ \S+[ \t]*$", f"tran {STEP_BOUND} {STOP}", "transient lines")
@@ -122,12 +129,14 @@ def start_of(environ):
 
 
 def sources_of(environ):
-    """The corner's source details, each the deck's own when not set."""
+    """The source details that the corner gives."""
     found = {}
-    for name, default in SOURCES.items():
+    for name in SOURCES:
         text = environ.get(f"SIGNOFF_{name.upper()}", "").strip()
+        if not text:
+            continue
         try:
-            found[name] = float(text) if text else default
+            found[name] = float(text)
         except ValueError:
             raise StatesError(f"SIGNOFF_{name.upper()} of '{text}' is not a number")
     return found
